@@ -6,7 +6,7 @@
 * SUPPLY RAMP
 vsup vdd 0 pwl 0 0 {ramp} {vdd}
 
-xdut vdd 0 ib_buf ib_ota ib_buf_q ib_ota_q ib_rep vcmo vcmb bias
+xdut vdd 0 ib_buf ib_ota ib_buf_q ib_ota_q ib_rep vcmo vcmb potis_bias
 
 * LOADS
 * Same reference diodes as the operating-point bench.

@@ -128,6 +128,11 @@ def main():
     figures["best_code"] = best
     figures["f3db_best_mhz"] = corners[best]
 
+    # A calibration that lands one code high puts the corner near the top of its band,
+    # where rejection is least. The top code has no neighbour above and is judged as found.
+    above = code + 1 if code + 1 in curves else code
+    figures["rej50_up_db"] = measure.rejection(*curves[above])
+
     for noisy, name in ((0, "in_rms_na"), (1, "in_rms_mixer_na")):
         freq, density = noise(corner, code, noisy)
         figures[name] = measure.integrated_rms(freq, density, 10e3, 10e6) * 1e9

@@ -15,7 +15,7 @@ from potis import measure
 from potis.filter_bench import CORE, MIXER, VREF, held_logic, references, supplies
 from potis.spice import ROOT, Corner, SimulationError, read_columns, run
 
-LEVELS = ["units", "zx", "channel", "replica", "potis"]
+LEVELS = ["potis_units", "potis_zx", "potis_channel", "potis_replica", "potis"]
 
 
 @dataclass
@@ -32,14 +32,14 @@ class Loop:
 
 
 LOOPS = [
-    Loop("ota_dm_pm_deg", "zx", "xcore.xch.xzx", ("xamp",), ("aop", "aon"), (1, -1)),
+    Loop("ota_dm_pm_deg", "potis_zx", "xcore.xch.xzx", ("xamp",), ("aop", "aon"), (1, -1)),
     # The OTA senses its own output common mode, so its CM loop is broken inside the cell,
     # at the gate of the CMFB pair's sense device.
-    Loop("ota_cm_pm_deg", "ota", "xcore.xch.xzx.xamp", ("XM17",), ("cmg",), (1,), instance_drives=False),
+    Loop("ota_cm_pm_deg", "potis_ota", "xcore.xch.xzx.xamp", ("XM17",), ("cmg",), (1,), instance_drives=False),
     # The replica's outputs are its ports, so its loop is broken at the OTA inputs.
-    Loop("rep_pm_deg", "replica", "xcore.xrep", ("xamp",), ("aip", "ain"), (1, -1), integrating=True, instance_drives=False),
-    Loop("boost_pm_deg", "cgbuf", "xcore.xch.xbuf", ("XM1p",), ("g1p",), (1,), instance_drives=False),
-    Loop("buf_cm_pm_deg", "cgbuf", "xcore.xch.xbuf", ("XM8p", "XM8n"), ("cmc",), (1,), instance_drives=False),
+    Loop("rep_pm_deg", "potis_replica", "xcore.xrep", ("xamp",), ("aip", "ain"), (1, -1), integrating=True, instance_drives=False),
+    Loop("boost_pm_deg", "potis_cgbuf", "xcore.xch.xbuf", ("XM1p",), ("g1p",), (1,), instance_drives=False),
+    Loop("buf_cm_pm_deg", "potis_cgbuf", "xcore.xch.xbuf", ("XM8p", "XM8n"), ("cmc",), (1,), instance_drives=False),
 ]
 
 

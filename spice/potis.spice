@@ -1,19 +1,19 @@
 * POTIS baseband filter IP: one channel at transistor level, shared bias and calibration
 
-.include units.spice
-.include zx.spice
-.include channel.spice
-.include replica.spice
+.include potis_units.spice
+.include potis_zx.spice
+.include potis_channel.spice
+.include potis_replica.spice
 
 * Q CHANNEL BIAS LOADS
 * The Q channel's buffer and OTA bias diodes, so the shared bias sees both channels.
-.subckt q_loads vdd vss ibb ibo
+.subckt potis_q_loads vdd vss ibb ibo
 xmb ibb ibb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
 * LOGIC LINE DRIVER
-.subckt line_drv a y vdd vss
+.subckt potis_line_drv a y vdd vss
 xi1 a vss vss vdd vdd an sky130_fd_sc_hd__inv_1
 xi2 an vss vss vdd vdd y sky130_fd_sc_hd__inv_4
 .ends
@@ -22,21 +22,21 @@ xi2 an vss vss vdd vdd y sky130_fd_sc_hd__inv_4
 * Everything but the search logic. Lines named l* come from the logic.
 .subckt potis_core vdd vddch vss inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe
 + d4 d3 d2 d1 d0 cmp
-xbias vdd vss ibb ibo ibb_q ibo_q ibr vcmo vcmb bias
-xq vdd vss ibb_q ibo_q q_loads
-xch vddch vss inp inn outp outn vcmo vcmb ibb ibo d0 d1 d2 d3 d4 channel
-xrep vdd vss vrefp vrefn rp rn rst pd vcmo ibr d0 d1 d2 d3 d4 replica
-xcomp vdd vss strobe rp rn cmp cmpb comp
+xbias vdd vss ibb ibo ibb_q ibo_q ibr vcmo vcmb potis_bias
+xq vdd vss ibb_q ibo_q potis_q_loads
+xch vddch vss inp inn outp outn vcmo vcmb ibb ibo d0 d1 d2 d3 d4 potis_channel
+xrep vdd vss vrefp vrefn rp rn rst pd vcmo ibr d0 d1 d2 d3 d4 potis_replica
+xcomp vdd vss strobe rp rn cmp cmpb potis_comp
 
 * CODE AND CONTROL LINES
-xd4 lc4 d4 vdd vss line_drv
-xd3 lc3 d3 vdd vss line_drv
-xd2 lc2 d2 vdd vss line_drv
-xd1 lc1 d1 vdd vss line_drv
-xd0 lc0 d0 vdd vss line_drv
-xdr lrst rst vdd vss line_drv
-xdp lpd pd vdd vss line_drv
-xds lstrobe strobe vdd vss line_drv
+xd4 lc4 d4 vdd vss potis_line_drv
+xd3 lc3 d3 vdd vss potis_line_drv
+xd2 lc2 d2 vdd vss potis_line_drv
+xd1 lc1 d1 vdd vss potis_line_drv
+xd0 lc0 d0 vdd vss potis_line_drv
+xdr lrst rst vdd vss potis_line_drv
+xdp lpd pd vdd vss potis_line_drv
+xds lstrobe strobe vdd vss potis_line_drv
 
 * WIRE LOADS
 * Code lines run to six filter banks and two replica banks.
@@ -59,7 +59,7 @@ xck1 clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 xck2 clkb vss vss vdd vdd clki sky130_fd_sc_hd__inv_2
 xrs1 rst_n vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 xrs2 rstb vss vss vdd vdd rsti sky130_fd_sc_hd__inv_2
-xdone ldone done vdd vss line_drv
+xdone ldone done vdd vss potis_line_drv
 aein [clki rsti cmp] [dclk drst dcmp] potis_to_logic
 asar [dclk drst dcmp] [dc4 dc3 dc2 dc1 dc0 ddone drst_rep dpd dstrobe] potis_sar
 aeout [dc4 dc3 dc2 dc1 dc0 ddone drst_rep dpd dstrobe] [lc4 lc3 lc2 lc1 lc0 ldone lrst lpd lstrobe] potis_from_logic

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out bias.sch, the constant-gm bias with its start-up leg, mirrors and CM reference dividers."""
+"""Types out potis_bias.sch, the constant-gm bias with its start-up leg, mirrors and CM reference dividers."""
 
 from pathlib import Path
 
@@ -145,4 +145,4 @@ def build():
 
 
 if __name__ == "__main__":
-    build().write(Path(__file__).with_name("bias.sch"))
+    build().write(Path(__file__).with_name("potis_bias.sch"))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the capacitor bank schematics capbank_*.sch, one per filter capacitor."""
+"""Types out the capacitor bank schematics potis_capbank_*.sch, one per filter capacitor."""
 
 import math
 from pathlib import Path
@@ -12,13 +12,13 @@ MAX_SIDE = 30.0
 
 # name: (nominal pF, switch width per unit in um, extra units on the fixed part)
 BANKS = {
-    "capbank_c1": (6.10, 1.0, 0.0),
-    "capbank_c2": (9.84, 1.5, 0.0),
-    "capbank_cf": (25.4, 4.0, 0.0),
+    "potis_capbank_c1": (6.10, 1.0, 0.0),
+    "potis_capbank_c2": (9.84, 1.5, 0.0),
+    "potis_capbank_cf": (25.4, 4.0, 0.0),
     # The replica carries half a unit less than the filter's C2 bank, so that the
     # search, which keeps a bit while the replica is still too small, rounds to the
     # nearest code instead of truncating.
-    "capbank_rep": (9.84, 1.5, -0.5),
+    "potis_capbank_rep": (9.84, 1.5, -0.5),
 }
 FIXED = 0.62
 UNIT = 0.025

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out cgbuf.sch, the gm-boosted common-gate current buffer."""
+"""Types out potis_cgbuf.sch, the gm-boosted common-gate current buffer."""
 
 import math
 from pathlib import Path
@@ -158,7 +158,7 @@ def main():
     half(sheet, 300, "n")
     bias(sheet, 1600)
     here = Path(__file__).resolve().parent
-    (here / "cgbuf.sch").write_text("\n".join(sheet.lines) + "\n")
+    (here / "potis_cgbuf.sch").write_text("\n".join(sheet.lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out comp.sch, the StrongARM comparator with its SR latch."""
+"""Types out potis_comp.sch, the StrongARM comparator with its SR latch."""
 
 from pathlib import Path
 
@@ -50,7 +50,7 @@ def main():
     for number, net in enumerate(("tail", "dia", "dib", "outa", "outb", "ia", "ib", "q", "qb"), 1):
         sheet.wire(f"Cw{number}", net, "3f")
 
-    sheet.write(Path(__file__).resolve().parent / "comp.sch")
+    sheet.write(Path(__file__).resolve().parent / "potis_comp.sch")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out ota.sch, the fully differential two-stage Miller OTA with CMFB, and its replica copy ota_rep.sch."""
+"""Types out potis_ota.sch, the fully differential two-stage Miller OTA with CMFB, and its replica copy potis_ota_rep.sch."""
 from pathlib import Path
 
 PDK = "sky130_fd_pr"
@@ -162,7 +162,7 @@ def schematic():
     return "\n".join(out) + "\n"
 
 
-Path(__file__).with_name("ota.sch").write_text(schematic())
+Path(__file__).with_name("potis_ota.sch").write_text(schematic())
 
 # REPLICA COPY
 # The replica integrator runs the OTA near unity feedback, where the filter's Miller
@@ -171,4 +171,4 @@ for dev in devices:
     if dev["name"] in ("C3", "C4"):
         dev["attrs"].update(W=CC_REPLICA[0], L=CC_REPLICA[1])
         dev["why"] = "replica copy: 5 pF, stable near unity feedback"
-Path(__file__).with_name("ota_rep.sch").write_text(schematic())
+Path(__file__).with_name("potis_ota_rep.sch").write_text(schematic())

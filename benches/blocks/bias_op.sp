@@ -8,7 +8,7 @@ bias operating point with the buffer and OTA reference diodes as loads
 vsup vdd 0 pwl 0 0 1u {vdd}
 vpin vdd vddb 0
 
-xdut vddb 0 ib_buf ib_ota ib_buf_q ib_ota_q ib_rep vcmo vcmb bias
+xdut vddb 0 ib_buf ib_ota ib_buf_q ib_ota_q ib_rep vcmo vcmb potis_bias
 
 * BUFFER REFERENCE DIODES
 * nfet_01v8_lvt W 4 L 1, the buffer's own reference device

@@ -3,7 +3,7 @@ bias output currents across the load voltage range
 .param vdd=1.8
 
 vsup vdd 0 {vdd}
-xdut vdd 0 ib_buf ib_ota ib_buf_q ib_ota_q ib_rep vcmo vcmb bias
+xdut vdd 0 ib_buf ib_ota ib_buf_q ib_ota_q ib_rep vcmo vcmb potis_bias
 
 * FORCED OUTPUTS
 * Sourced outputs swept over 0.4 to 0.9 V (diode VGS plus the buffer's degeneration),

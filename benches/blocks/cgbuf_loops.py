@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-CELL = "cgbuf"
+CELL = "potis_cgbuf"
 
 # loop: (devices whose gate moves to the load side, net on the driver side, figure prefix)
 LOOPS = {

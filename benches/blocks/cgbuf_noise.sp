@@ -13,7 +13,7 @@ iin inn inp dc 0 ac 1
 rsrc inp inn 2k noisy=0
 csrc inp inn 2p
 
-xdut vdd 0 inp inn outp outn cms vcmb ibn cgbuf
+xdut vdd 0 inp inn outp outn cms vcmb ibn potis_cgbuf
 
 * LOAD: RI PAIR TO CMS AND X PARASITIC
 * Ri is noiseless here so that the figure is the buffer's own.

@@ -12,7 +12,7 @@ ibias 0 ibn dc 20u
 iin inn inp dc 0 ac 1
 rpar inp inn 1meg
 
-xdut vdd 0 inp inn outp outn cms vcmb ibn cgbuf
+xdut vdd 0 inp inn outp outn cms vcmb ibn potis_cgbuf
 
 * LOAD: RI PAIR TO CMS AND X PARASITIC
 vsp outp xp dc 0

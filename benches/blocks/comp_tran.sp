@@ -15,7 +15,7 @@ rinn cm inn 1k
 cinp inp 0 20f
 cinn inn 0 20f
 
-xdut vdd 0 clk inp inn q qb comp
+xdut vdd 0 clk inp inn q qb potis_comp
 cq q 0 5f
 cqb qb 0 5f
 

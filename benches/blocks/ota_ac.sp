@@ -13,7 +13,7 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 vpd pd 0 0
 
 * OTA
-xdut vdd vss pinp pinn outp outn vcm ibp pd ota
+xdut vdd vss pinp pinn outp outn vcm ibp pd potis_ota
 vsip inp pinp 0
 vsin inn pinn 0
 

@@ -17,7 +17,7 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 vpd pd 0 0
 
 * OTA
-xdut vdd vss inp inn outp outn vcm ibp pd ota
+xdut vdd vss inp inn outp outn vcm ibp pd potis_ota
 
 * DIFFERENTIAL PROBE AT THE OUTPUT PINS, ANTIPHASE
 * Each probe is a 0 V source from the pin to the network and a current into the network side.

@@ -16,7 +16,7 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 vpd pd 0 0
 
 * OTA
-xdut vdd vss inp inn outp outn vcm ibp pd ota
+xdut vdd vss inp inn outp outn vcm ibp pd potis_ota
 
 * ZX, P SIDE
 xc1p xp inp sky130_fd_pr__cap_mim_m3_1 W={sc1} L={sc1} MF=4 m=4

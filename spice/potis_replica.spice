@@ -3,54 +3,54 @@
 * RREP, 109 UNITS
 * 25.1 R sets Rrep Crep to four clock periods, and 109 units instead of 100.5 is the
 * predistortion that lands the calibrated filter at 10 MHz at tt.
-.subckt rep_res13 a b vss
-xu1 a n1 vss unit_res
-xu2 n1 n2 vss unit_res
-xu3 n2 n3 vss unit_res
-xu4 n3 n4 vss unit_res
-xu5 n4 n5 vss unit_res
-xu6 n5 n6 vss unit_res
-xu7 n6 n7 vss unit_res
-xu8 n7 n8 vss unit_res
-xu9 n8 n9 vss unit_res
-xu10 n9 n10 vss unit_res
-xu11 n10 n11 vss unit_res
-xu12 n11 n12 vss unit_res
-xu13 n12 b vss unit_res
+.subckt potis_rep_res13 a b vss
+xu1 a n1 vss potis_unit_res
+xu2 n1 n2 vss potis_unit_res
+xu3 n2 n3 vss potis_unit_res
+xu4 n3 n4 vss potis_unit_res
+xu5 n4 n5 vss potis_unit_res
+xu6 n5 n6 vss potis_unit_res
+xu7 n6 n7 vss potis_unit_res
+xu8 n7 n8 vss potis_unit_res
+xu9 n8 n9 vss potis_unit_res
+xu10 n9 n10 vss potis_unit_res
+xu11 n10 n11 vss potis_unit_res
+xu12 n11 n12 vss potis_unit_res
+xu13 n12 b vss potis_unit_res
 .ends
 
-.subckt rep_res a b vss
-xs1 a n1 vss rep_res13
-xs2 n1 n2 vss rep_res13
-xs3 n2 n3 vss rep_res13
-xs4 n3 n4 vss rep_res13
-xs5 n4 n5 vss rep_res13
-xs6 n5 n6 vss rep_res13
-xs7 n6 n7 vss rep_res13
-xs8 n7 n8 vss rep_res13
-xu1 n8 n9 vss unit_res
-xu2 n9 n10 vss unit_res
-xu3 n10 n11 vss unit_res
-xu4 n11 n12 vss unit_res
-xu5 n12 b vss unit_res
+.subckt potis_rep_res a b vss
+xs1 a n1 vss potis_rep_res13
+xs2 n1 n2 vss potis_rep_res13
+xs3 n2 n3 vss potis_rep_res13
+xs4 n3 n4 vss potis_rep_res13
+xs5 n4 n5 vss potis_rep_res13
+xs6 n5 n6 vss potis_rep_res13
+xs7 n6 n7 vss potis_rep_res13
+xs8 n7 n8 vss potis_rep_res13
+xu1 n8 n9 vss potis_unit_res
+xu2 n9 n10 vss potis_unit_res
+xu3 n10 n11 vss potis_unit_res
+xu4 n11 n12 vss potis_unit_res
+xu5 n12 b vss potis_unit_res
 .ends
 
 * TRANSMISSION GATE
-.subckt rep_tg a b on onb vdd vss
+.subckt potis_rep_tg a b on onb vdd vss
 xn a on b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp a onb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
-.subckt replica vdd vss vrefp vrefn outp outn rst pd vcm ib d0 d1 d2 d3 d4
-xamp vdd vss aip ain outp outn vcm ib pd ota_rep
+.subckt potis_replica vdd vss vrefp vrefn outp outn rst pd vcm ib d0 d1 d2 d3 d4
+xamp vdd vss aip ain outp outn vcm ib pd potis_ota_rep
 
 * INTEGRATOR
 * Bank A runs from the inverting input to outp, bank B from the other input to outn.
 * Their bottom plates sit on the input side, where the swing is small.
-xra vrefp aip vss rep_res
-xrb vrefn ain vss rep_res
-xcapa coa cia d0 d1 d2 d3 d4 vss capbank_rep
-xcapb cob cib d0 d1 d2 d3 d4 vss capbank_rep
+xra vrefp aip vss potis_rep_res
+xrb vrefn ain vss potis_rep_res
+xcapa coa cia d0 d1 d2 d3 d4 vss potis_capbank_rep
+xcapb cob cib d0 d1 d2 d3 d4 vss potis_capbank_rep
 
 * CONTROL
 xinv rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
@@ -58,16 +58,16 @@ xinv rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 * INTEGRATE SWITCHES
 xsia cia rstb ain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsib cib rstb aip vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsoa coa outp rstb rst vdd vss rep_tg
-xsob cob outn rstb rst vdd vss rep_tg
+xsoa coa outp rstb rst vdd vss potis_rep_tg
+xsob cob outn rstb rst vdd vss potis_rep_tg
 
 * PRECHARGE
 * Each bank is set to exactly vref/2 from plate to plate, whatever the OTA's offset,
 * so the differential ramp crosses zero at Rrep Crep for any offset.
 xpia cia rst vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpib cib rst vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpoa coa vrefn rst rstb vdd vss rep_tg
-xpob cob vrefp rst rstb vdd vss rep_tg
+xpoa coa vrefn rst rstb vdd vss potis_rep_tg
+xpob cob vrefp rst rstb vdd vss potis_rep_tg
 
 * FOLLOWER DURING RESET
 xfa outp rst ain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

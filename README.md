@@ -93,13 +93,13 @@ settled before the search starts. The benches release it at that minimum.
 
 | cell | source | content |
 |---|---|---|
-| cgbuf | xschem/cgbuf.sch | gm-boosted common-gate buffer, Cin with damping resistor, output CMFB |
-| ota | xschem/ota.sch | fully differential two-stage Miller OTA with class-AB output and CMFB |
-| ota_rep | xschem/ota_rep.sch | the replica's copy of the OTA, with a 5 pF Miller capacitor for near unity feedback |
-| bias | xschem/bias.sch | constant-gm bias with start-up leg, mirrors and CM reference dividers |
-| comp | xschem/comp.sch | StrongARM comparator with PMOS input pair and NAND SR latch |
-| capbank_c1, _c2, _cf, _rep | xschem/capbank_*.sch | fixed MIM part plus five binary MIM units with NMOS switches on the low-swing side |
-| zx, channel, replica, potis | spice/*.spice | hand-written levels above the leaf cells |
+| potis_cgbuf | xschem/potis_cgbuf.sch | gm-boosted common-gate buffer, Cin with damping resistor, output CMFB |
+| potis_ota | xschem/potis_ota.sch | fully differential two-stage Miller OTA with class-AB output and CMFB |
+| potis_ota_rep | xschem/potis_ota_rep.sch | the replica's copy of the OTA, with a 5 pF Miller capacitor for near unity feedback |
+| potis_bias | xschem/potis_bias.sch | constant-gm bias with start-up leg, mirrors and CM reference dividers |
+| potis_comp | xschem/potis_comp.sch | StrongARM comparator with PMOS input pair and NAND SR latch |
+| potis_capbank_c1, _c2, _cf, _rep | xschem/potis_capbank_*.sch | fixed MIM part plus five binary MIM units with NMOS switches on the low-swing side |
+| potis_zx, potis_channel, potis_replica, potis | spice/*.spice | hand-written levels above the leaf cells |
 | cal_sar | rtl/cal_sar.sv | the search, run in ngspice through d_cosim under Icarus |
 
 The schematics of the regular cells are typed out by the scripts beside them
