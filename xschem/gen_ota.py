@@ -36,7 +36,6 @@ def wire(name, net, ff):
 
 # SIZES
 W_IN, L_IN, NF_IN = 240, 0.35, 24          # input pair, pfet_01v8_lvt
-W_NC, L_NC, NF_NC = 48, 0.3, 8             # load-side cascode
 W_LD, L_LD = 8, 1                          # NMOS mirror unit, 20 uA
 W_PU, L_PU = 16, 1                         # PMOS mirror unit, 20 uA, pfet_01v8_lvt
 W_NO, NF_NO = 160, 16                      # output NMOS, nfet_01v8_lvt L 0.15
@@ -45,6 +44,9 @@ N_PO = 32                                  # output PMOS to replica width ratio
 CC = (9, 9)                                # Miller capacitor W, L
 CC_REPLICA = (50, 50)                      # the replica's copy, near unity feedback
 RZ = (1.41, 0.5)                           # nulling resistor W, L
+RDG = (1.41, 1.7)                          # degeneration strip, about 660 ohm
+RSL = (0.35, 400)                          # slow path resistor
+CSL = (31, 31)                             # slow path capacitor
 CB = (31, 31)                              # PMOS gate coupling capacitor
 RB = (0.35, 200)                           # PMOS gate bias resistor
 RCM = (0.35, 20)                           # CM sense resistor
@@ -60,8 +62,6 @@ add(mos("nfet_01v8", "MB18", "pb", "pdb", "ibp", "vss", 4, 0.15, 1, "NMOS half: 
 add(mos("pfet_01v8", "MB3", "pb", "pdb", "vdd", "vdd", 1, 0.15, 1, "power-down pull-up"))
 add(mos("pfet_01v8_lvt", "MB4", "nb", "pb", "vdd", "vdd", W_PU, L_PU, 1, "20 uA to NMOS bias"))
 add(mos("nfet_01v8", "MB5", "nb", "nb", "vss", "vss", W_LD, L_LD, 1, "NMOS mirror unit, 20 uA"))
-add(mos("pfet_01v8_lvt", "MB6", "vcn", "pb", "vdd", "vdd", W_PU / 2, L_PU, 1, "10 uA"))
-add(mos("nfet_01v8", "MB7", "vcn", "vcn", "vss", "vss", 1, 4, 1, "weak diode puts the cascode gate near 1.2 V"))
 add(mos("nfet_01v8", "MB9", "vbd", "nb", "vss", "vss", W_LD * 2.075, L_LD, 2, "41.5 uA, less the 20 uA of R8 leaves 21.5 uA in MB10"))
 add(mos("pfet_01v8", "MB10", "vbr", "vbo", "vdd", "vdd", W_PO / N_PO, 0.15, 1, f"replica of M14 at 1/{N_PO:g}, drain held near the output level"))
 add(mos("pfet_01v8_lvt", "MB17", "vbd", "vss", "vbr", "vbr", 40, 0.5, 4, "holds vbr at least one VSG above vss when cold"))
@@ -77,10 +77,26 @@ add(mos("nfet_01v8", "MB14", "nb", "pd", "vss", "vss", 0.42, 0.15, 1, "power-dow
 add(mos("pfet_01v8_lvt", "M1", "tail", "pb", "vdd", "vdd", W_PU * 30, L_PU, 30, "tail 0.6 mA, 30 units"))
 add(mos("pfet_01v8_lvt", "M2", "ap", "inp", "tail", "vdd", W_IN, L_IN, NF_IN, "gm/Id 12, no cascode: its source pole cost more margin than its gain was worth"))
 add(mos("pfet_01v8_lvt", "M3", "an", "inn", "tail", "vdd", W_IN, L_IN, NF_IN, "matched to M2"))
-add(mos("nfet_01v8", "M6", "an", "vcn", "kn", "vss", W_NC, L_NC, NF_NC, "load cascode, keeps the load ro off the gain node"))
-add(mos("nfet_01v8", "M7", "ap", "vcn", "kp", "vss", W_NC, L_NC, NF_NC, "load cascode"))
-add(mos("nfet_01v8", "M8", "kn", "nb", "vss", "vss", W_LD * 15, L_LD, 15, "load 0.3 mA, L 1 for ro and match"))
-add(mos("nfet_01v8", "M9", "kp", "nb", "vss", "vss", W_LD * 15, L_LD, 15, "load 0.3 mA"))
+add(mos("nfet_01v8", "M8", "an", "nl", "sn", "vss", W_LD * 15, L_LD, 15, "load 0.3 mA, degenerated"))
+add(mos("nfet_01v8", "M9", "ap", "nl", "sp", "vss", W_LD * 15, L_LD, 15, "load 0.3 mA, degenerated"))
+add(res("R9", "sn", "vss", *RDG, "0.2 V at 0.3 mA cuts the load noise to a third"))
+add(res("R10", "sp", "vss", *RDG, "load degeneration"))
+
+# LOAD REFERENCE
+# The loads mirror one degenerated unit whose whole current comes from the CMFB, through
+# an RC low-pass and a PMOS mirror. This slow path gives the CM loop its DC gain and the
+# whole load current as its range; the fast path at ap/an sets the crossing.
+add(mos("nfet_01v8", "MB21", "nl", "nl", "sr1", "vss", W_LD, L_LD, 1, "load unit, 20 uA at balance"))
+for k in range(1, 16):
+    add(res(f"RD{k}", f"sr{k}", "vss" if k == 15 else f"sr{k + 1}", *RDG, "15 load strips in series" if k == 1 else "strip"))
+add(res("R11", "ncm", "ncs", *RSL, "slow path pole near 0.2 MHz with C8"))
+add(mim("C8", "ncs", "vss", *CSL, "slow path"))
+add(mos("nfet_01v8_lvt", "M6", "cs", "ncs", "vss", "vss", 8, 0.5, 1, "half of M20, 20 uA at balance"))
+add(mos("nfet_01v8_lvt", "M7", "pm", "ct", "cs", "vss", 8, 0.5, 1, "cascode from ct holds M6's drain near ncm, so the ratio holds"))
+add(mos("pfet_01v8_lvt", "MB23", "pm", "pm", "vdd", "vdd", W_PU, L_PU, 1, "PMOS diode"))
+add(mos("pfet_01v8_lvt", "MB24", "nl", "pm", "vdd", "vdd", W_PU, L_PU, 1, "sources the load unit's current"))
+add(mos("nfet_01v8", "MB22", "nl", "pd", "vss", "vss", 0.42, 0.15, 1, "power-down pull-down"))
+
 # OUTPUT STAGE
 add(mos("nfet_01v8_lvt", "M12", "outp", "ap", "vss", "vss", W_NO, 0.15, NF_NO, "lvt keeps the gain node near 0.63 V, gm/Id 17 at 0.8 mA; wider loads the gain node more than it adds"))
 add(mos("nfet_01v8_lvt", "M13", "outn", "an", "vss", "vss", W_NO, 0.15, NF_NO, "push side"))
@@ -105,12 +121,13 @@ add(mim("C6", "outn", "cms", *CCM, "CM sense bypass"))
 add(mos("pfet_01v8_lvt", "M16", "ct", "pb", "vdd", "vdd", W_PU * 4, L_PU, 4, "CMFB tail 80 uA"))
 add(res("R7", "cms", "cmg", 1.41, 0.5, "one 390 ohm unit, the CM loop breaks here in the loop bench"))
 add(mos("pfet_01v8_lvt", "M17", "ncm", "cmg", "ct", "ct", 40, 0.5, 4, "sense side, gm/Id 12"))
-add(mos("nfet_01v8", "M20", "ncm", "ncm", "vss", "vss", 4, 0.5, 2, "diode, L 0.5 keeps its pole above 2 GHz"))
-add(mos("nfet_01v8", "M10", "kn", "ncm", "vss", "vss", 2, 0.5, 1, "half of M20, sinks from the load node"))
-add(mos("nfet_01v8", "M11", "kp", "ncm", "vss", "vss", 2, 0.5, 1, "half of M20"))
+add(mos("nfet_01v8_lvt", "M20", "cd", "ncm", "vss", "vss", 16, 0.5, 2, "low-VGS diode"))
+add(mos("nfet_01v8_lvt", "M5", "ncm", "ct", "cd", "vss", 16, 0.5, 2, "cascode from ct gives M20 the drain voltage of M6"))
+add(mos("nfet_01v8_lvt", "M10", "an", "ncm", "vss", "vss", 8, 0.5, 1, "half of M20, sinks from the gain node"))
+add(mos("nfet_01v8_lvt", "M11", "ap", "ncm", "vss", "vss", 8, 0.5, 1, "half of M20"))
 add(mos("nfet_01v8", "M21", "ncm", "pd", "vss", "vss", 0.42, 0.15, 1, "power-down pull-down"))
-add(mos("pfet_01v8_lvt", "M18", "kp", "vcm", "ct", "ct", 20, 0.5, 2, "reference side, half into each load node"))
-add(mos("pfet_01v8_lvt", "M19", "kn", "vcm", "ct", "ct", 20, 0.5, 2, "reference side"))
+add(mos("pfet_01v8_lvt", "M18", "ap", "vcm", "ct", "ct", 20, 0.5, 2, "reference side, half into each gain node"))
+add(mos("pfet_01v8_lvt", "M19", "an", "vcm", "ct", "ct", 20, 0.5, 2, "reference side"))
 
 # POWER-DOWN CLAMPS
 add(mos("nfet_01v8", "M22", "outp", "pd", "vss", "vss", 1, 0.15, 1, "holds outp at vss when off"))
@@ -118,17 +135,8 @@ add(mos("nfet_01v8", "M23", "outn", "pd", "vss", "vss", 1, 0.15, 1, "holds outn 
 add(mos("nfet_01v8", "M24", "ap", "pd", "vss", "vss", 0.42, 0.15, 1, "keeps M12 off"))
 add(mos("nfet_01v8", "M25", "an", "pd", "vss", "vss", 0.42, 0.15, 1, "keeps M13 off"))
 
-# LATCH-UP CATCH
-# Unity DC feedback through the T-network has a second stable state with every output and
-# input near vdd and the input pair off. The skewed inverter M28/M29 trips only when cms
-# passes about 1 V, and M26/M27 then pull the gain nodes up until the outputs come down.
-add(mos("pfet_01v8", "M28", "cq", "cms", "vdd", "vdd", 1, 0.5, 1, "strong side, trip near 1 V"))
-add(mos("nfet_01v8", "M29", "cq", "cms", "vss", "vss", 0.42, 2, 1, "weak side, under 1 uA at cms 0.55 V"))
-add(mos("pfet_01v8", "M26", "ap", "cq", "vdd", "vdd", 4, 0.15, 1, "outruns the 0.3 mA load"))
-add(mos("pfet_01v8", "M27", "an", "cq", "vdd", "vdd", 4, 0.15, 1, "catch"))
-
 # WIRE LOADS
-for k, (net, ff) in enumerate([("ap", 8), ("an", 8), ("kp", 5), ("kn", 5), ("tail", 10),
+for k, (net, ff) in enumerate([("ap", 8), ("an", 8), ("sp", 3), ("sn", 3), ("nl", 5), ("pm", 3), ("ncs", 2), ("cs", 2), ("cd", 2), ("tail", 10),
                                ("outp", 20), ("outn", 20), ("hp", 10), ("hn", 10), ("zp", 3), ("zn", 3),
                                ("cms", 5), ("cmg", 2), ("ncm", 3), ("pb", 10), ("nb", 10), ("vbo", 10), ("vbr", 5), ("vbd", 5), ("ct", 3)], 1):
     add(wire(f"Cw{k}", net, ff))
