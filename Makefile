@@ -7,9 +7,13 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics rtl sim test unit signoff pending crossings clean
+.PHONY: all kit netlists schematics rtl sim test unit signoff pending crossings noise-shares clean
 
 all: netlists rtl
+
+# KIT
+kit:
+	@test -f $(XSCHEMRC) || { echo "The SKY130 kit was not found: set PDK_ROOT to the folder that holds sky130A (now $(PDK_ROOT))."; exit 1; }
 
 # SCHEMATICS
 # Regular cells are typed out by their generators; the committed .sch must match.
@@ -19,7 +23,7 @@ schematics:
 # NETLISTS
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch | build/xschem/.home
+build/xschem/%.spice: xschem/%.sch | kit build/xschem/.home
 	HOME=$(CURDIR)/build/xschem/.home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
@@ -40,7 +44,10 @@ build/rtl/cal_sar_tb.vvp: rtl/cal_sar.sv tb/cal_sar_tb.sv
 
 # SIMULATION
 sim: all
-	signoff sim signoff/potis.toml chain --corner tt
+	@echo "Running the whole chain at tt: power-up, calibration by the search in d_cosim, then a"
+	@echo "1 MHz tone beside a 50 MHz blocker. This takes about five minutes on one core."
+	@signoff sim signoff/potis.toml chain --corner tt --samples 0 --out build/sim
+	@echo "code is the bank code that the search set; run folder: build/sim/spec/chain/tt"
 
 # CROSSINGS
 # Run once outside CI. Every bench's first line is collected in build/crossings/summary.txt,
@@ -57,6 +64,14 @@ crossings: all
 		echo "exit $$? $$(head -n 1 build/crossings/$$corner.$$bench.log)" >>build/crossings/summary.txt; \
 	done; done
 	cat build/crossings/summary.txt
+
+# NOISE SHARES
+# Run outside CI: the IP's noise split by block and device at tt and ss_hot.
+noise-shares: all
+	for corner in tt ss_hot; do \
+		signoff sim sweeps/noise.toml noise_shares --corner $$corner --samples 0 \
+			--out build/noise/$$corner || exit 1; \
+	done
 
 # TESTS AND SIGN-OFF
 unit: all

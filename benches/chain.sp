@@ -39,11 +39,6 @@ meas tran t_done when v(done)=0.9 rise=1
 let vd = v(outp) - v(outn)
 let ich = -i(vddch)
 let ishared = -i(vdd)
-wrdata chain.txt vd ich ishared v(done)
-meas tran code4_v find v(code4) at=12.9u
-meas tran code3_v find v(code3) at=12.9u
-meas tran code2_v find v(code2) at=12.9u
-meas tran code1_v find v(code1) at=12.9u
-meas tran code0_v find v(code0) at=12.9u
+wrdata chain.txt vd ich ishared v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -33,5 +33,12 @@ let zin = mag(v(inp) - v(inn)) / 2
 meas ac zin_lf_ohm find zin at=100k
 meas ac zin_peak_ohm max zin from=100k to=100meg
 meas ac zin_peak_1g_ohm max zin from=100k to=1g
+
+* DIFFERENTIAL READING
+* The rows judge half the differential impedance, one side's share as in the thesis.
+* The full differential impedance is printed beside it.
+let zin_diff = 2 * zin
+meas ac zin_diff_lf_ohm find zin_diff at=100k
+meas ac zin_diff_peak_ohm max zin_diff from=100k to=100meg
 .endc
 .end

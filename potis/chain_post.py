@@ -16,13 +16,14 @@ PERIODS = 2
 
 
 def figures(folder, vdd):
-    time, differential, channel, shared, done = read_columns(Path(folder) / "chain.txt", 4)
+    time, differential, channel, shared, done, *lines = read_columns(Path(folder) / "chain.txt", 9)
     finished = measure.rising_edges(time, done, vdd / 2)
     if finished.size != 1 or finished[0] > WINDOW_START - 0.3e-6:
         raise SimulationError("calibration had not finished before the tone window")
     stop = WINDOW_START + PERIODS / TONE_HZ
     amplitude = measure.tone(time, differential, TONE_HZ, WINDOW_START, PERIODS)
     return {
+        "code": measure.code_at(time, lines, WINDOW_START, vdd),
         "zt_tone_dbohm": 20 * np.log10(amplitude / TONE_AMPS),
         "i_vddch_ma": 1e3 * measure.average(time, channel, WINDOW_START, stop),
         "i_vdd_ma": 1e3 * measure.average(time, shared, WINDOW_START, stop),

@@ -166,3 +166,80 @@ def phase_margin(freq, gain):
     phase = phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     crossing = phase[index] + share * (phase[index + 1] - phase[index])
     return float(180 + np.degrees(crossing))
+
+
+def code_at(time, lines, when, vdd):
+    """The bank code that the lines (most significant first) hold at time when, as a number.
+
+    A line between 10% and 90% of the supply at that time is neither level and fails.
+    """
+    code = 0
+    for line in lines:
+        level = float(np.interp(when, *_checked(time, line)))
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasureError(f"a code line sits at {level:.3g} V, between the levels")
+        code = 2 * code + int(level > vdd / 2)
+    return code
+
+
+# NOISE SHARES
+# ngspice names each device's integrated noise inoise_total.<device> (MOSFETs) or
+# inoise_total_<device> (the kit's resistor bodies and heads), and each part of it with a
+# further suffix. Only whole devices are summed.
+NOISE_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+NOISE_GROUPS = [
+    ("buffer", "xcore.xch.xbuf."),
+    ("ota", "xcore.xch.xzx.xamp."),
+    ("t_network", "xcore.xch.xzx.xrt"),
+    ("banks", "xcore.xch.xzx.xc"),
+    ("ri", "xcore.xch.xri"),
+    ("bias", "xcore.xbias."),
+    ("replica", "xcore.xrep."),
+]
+
+
+def noise_powers(lines):
+    """Total and per-device integrated input noise power (A^2) from ngspice's `print all` of noise2."""
+    total, devices = None, {}
+    for line in lines:
+        line = line.strip()
+        if not line.startswith("inoise_total"):
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            power = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable noise line: {line!r}") from None
+        if not equals or power < 0:
+            raise MeasureError(f"unreadable noise line: {line!r}")
+        if name == "inoise_total":
+            total = power
+            continue
+        device = name[len("inoise_total") + 1:]
+        last = device.rsplit(".", 1)[-1]
+        if last in NOISE_PARTS or last.endswith(("_1overf", "_thermal")):
+            continue
+        devices[device] = power
+    if total is None or total <= 0 or not devices:
+        raise MeasureError("no total or no device in the noise listing")
+    summed = sum(devices.values())
+    if abs(summed - total) > 0.02 * total:
+        raise MeasureError(f"the devices add up to {summed:.4g} A^2 where the total is {total:.4g} A^2")
+    return total, devices
+
+
+def noise_group(device):
+    """The block that a device of potis_core belongs to, from its instance path."""
+    path = device.split(".", 1)[1] if "." in device else device
+    for group, prefix in NOISE_GROUPS:
+        if path.startswith(prefix):
+            return group
+    return "other"
+
+
+def noise_shares(total, devices):
+    """Share of the total noise power in percent, by block."""
+    shares = {group: 0.0 for group, _ in NOISE_GROUPS} | {"other": 0.0}
+    for device, power in devices.items():
+        shares[noise_group(device)] += 100 * power / total
+    return shares

@@ -163,3 +163,50 @@ def test_phase_margin_fails_without_a_crossing():
     freq = np.logspace(0, 9, 201)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(freq, np.full(freq.size, 0.5 + 0j))
+
+
+def test_code_reads_most_significant_line_first():
+    time = np.array([0.0, 1.0])
+    high, low = np.full(2, 1.8), np.zeros(2)
+    assert measure.code_at(time, [high, low, low, low, low], 0.5, 1.8) == 16
+    assert measure.code_at(time, [low, low, low, low, high], 0.5, 1.8) == 1
+
+
+def test_code_fails_on_a_line_between_levels():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.code_at(time, [np.full(2, 0.9)], 0.5, 1.8)
+
+
+NOISE_LISTING = """inoise_total = 1.000000e-15
+inoise_total.m.xcore.xch.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt = 3.000000e-16
+inoise_total.m.xcore.xch.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt.id = 2.500000e-16
+inoise_total.m.xcore.xch.xbuf.xm3p.msky130_fd_pr__nfet_01v8_lvt.1overf = 0.500000e-16
+inoise_total.m.xcore.xch.xzx.xamp.xm8.msky130_fd_pr__nfet_01v8 = 1.000000e-16
+inoise_total_r.xcore.xch.xzx.xrtp1.xu1.xr.rbody = 4.000000e-16
+inoise_total_r.xcore.xch.xzx.xrtp1.xu1.xr.rbody_thermal = 4.000000e-16
+inoise_total_r.xcore.xch.xrip.xu1.xr.rhead = 2.000000e-16
+onoise_total = 3.0e-10
+"""
+
+
+def test_noise_shares_of_a_known_listing():
+    total, devices = measure.noise_powers(NOISE_LISTING.splitlines())
+    shares = measure.noise_shares(total, devices)
+    assert total == pytest.approx(1e-15)
+    assert len(devices) == 4
+    assert shares["buffer"] == pytest.approx(30)
+    assert shares["ota"] == pytest.approx(10)
+    assert shares["t_network"] == pytest.approx(40)
+    assert shares["ri"] == pytest.approx(20)
+    assert shares["other"] == 0
+
+
+def test_noise_shares_fail_when_devices_do_not_add_up_or_lines_are_garbled():
+    short = [line for line in NOISE_LISTING.splitlines() if "xrip" not in line]
+    with pytest.raises(measure.MeasureError):
+        measure.noise_powers(short)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_powers(NOISE_LISTING.replace("2.000000e-16", "two").splitlines())
+    with pytest.raises(measure.MeasureError):
+        measure.noise_powers([])

@@ -40,9 +40,14 @@ def test_chain_figures_from_a_known_record(tmp_path):
     channel = np.full(time.size, 3e-3)
     shared = np.full(time.size, 0.4e-3)
     done = np.where(time > 10e-6, 1.8, 0.0)
+    high, low = np.full(time.size, 1.8), np.zeros(time.size)
+    lines = [low, high, high, low, high]
     columns = [time, differential, time, channel, time, shared, time, done]
+    for line in lines:
+        columns += [time, line]
     np.savetxt(tmp_path / "chain.txt", np.column_stack(columns))
     found = chain_post.figures(tmp_path, 1.8)
+    assert found["code"] == 13
     assert found["zt_tone_dbohm"] == pytest.approx(20 * np.log10(2000), abs=0.01)
     assert found["p_iq_mw"] == pytest.approx(1.8 * (2 * 3e-3 + 0.4e-3) * 1e3, rel=1e-6)
 
@@ -50,6 +55,6 @@ def test_chain_figures_from_a_known_record(tmp_path):
 def test_chain_fails_when_calibration_never_finishes(tmp_path):
     time = np.linspace(0, 13e-6, 1301)
     zeros = np.zeros(time.size)
-    np.savetxt(tmp_path / "chain.txt", np.column_stack([time, zeros, time, zeros, time, zeros, time, zeros]))
+    np.savetxt(tmp_path / "chain.txt", np.column_stack([time, zeros] * 9))
     with pytest.raises(SimulationError):
         chain_post.figures(tmp_path, 1.8)

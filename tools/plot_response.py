@@ -10,16 +10,15 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-
-ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+from results_table import ROOT, read_config
 
 
 def main():
     run_folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/potis"
     output = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/response.png"
+    corners, _ = read_config(ROOT / "signoff/potis.toml")
     figure, axis = plt.subplots(figsize=(6.4, 3.8), dpi=100)
-    for corner in CORNERS:
+    for corner in corners:
         folder = run_folder / "spec/filter" / corner
         code = int(re.search(r"(?m)^code = (\d+)$", (folder / "command.log").read_text())[1])
         data = np.loadtxt(folder / f"zt{code}.txt")
@@ -30,7 +29,7 @@ def main():
     axis.set_ylim(10, 75)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|Zt| (dBohm)")
-    axis.set_title("Calibrated transimpedance, schematic")
+    axis.set_title(sys.argv[3] if len(sys.argv) > 3 else "Calibrated transimpedance")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
