@@ -7,10 +7,18 @@ PORTS = [("vdd", "iopin"), ("vss", "iopin"), ("ib_buf", "iopin"), ("ib_ota", "io
          ("ib_ota_q", "iopin"), ("ib_rep", "iopin"), ("vcmo", "opin"), ("vcmb", "opin")]
 
 # CORE
-UNIT_W, UNIT_L = 8, 2                    # every core and mirror transistor, 10 uA a unit
+# M1 and M2 are one device type, so gm1 Rs holds near 1.18 over process and temperature
+# (moderate inversion puts it between the square-law 1 and the weak-inversion ln 4).
+PUNIT_W, PUNIT_L = 16, 2                 # pfet_01v8_lvt unit, 10 uA at tt
+NUNIT_W, NUNIT_L = 8, 2                  # nfet_01v8 unit, 10 uA at tt
 RATIO = 4                                # M2 units against M1
-RS_W, RS_L = 1, 53.5                     # about 17.5 kohm, body-dominated for its positive TC
-START_W, START_L = 0.42, 4
+RS_UNITS = 34                            # filter resistor units in series, 13.8 kohm at tt
+RES_W, RES_L = 1.41, 0.55                # the filter's res_high_po unit
+
+# START-UP
+PULLUP_W, PULLUP_L = 0.42, 20            # always-on pfet_01v8, about 0.3 to 1.2 uA
+SENSE_W, SENSE_L = 4, 2                  # half an NMOS unit
+INJECT_W, INJECT_L = 1, 1
 
 # DIVIDERS
 # Each divider is a string of equal units, so its ratio holds over corners and temperature.
@@ -58,7 +66,8 @@ class Sheet:
         self.label(x, y - 30, plus, 1)
         self.label(x, y + 30, minus, 1)
         self.label(x - 20, y, "vss", 0)
-        self.text(x - 20, y + 45, why, 0.15)
+        if why:
+            self.text(x - 20, y + 45, why, 0.15)
 
     def mim(self, x, y, name, top, bottom, side, why):
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
@@ -82,39 +91,58 @@ def build():
     pitch = 220
 
     # CONSTANT-GM CORE
+    # PMOS pair on top with Rs to vdd, NMOS mirror below. M2 sits in its own well tied to
+    # its source, so body effect does not move gm1 Rs.
     y = -300
     s.text(-100, y - 120, "CONSTANT-GM CORE", 0.3)
-    s.fet(0, y, "M3", "pfet_01v8_lvt", "pb", "pb", "vdd", "vdd", UNIT_W, UNIT_L, "lvt: headroom at ss_cold, L 2 for ro")
-    s.fet(pitch, y, "M4", "pfet_01v8_lvt", "nb", "pb", "vdd", "vdd", UNIT_W, UNIT_L, "matches M3")
-    s.fet(0, y + 200, "M1", "nfet_01v8", "nb", "nb", "vss", "vss", UNIT_W, UNIT_L, "standard Vt against lvt M2")
+    s.fet(0, y, "M1", "pfet_01v8_lvt", "pg", "pg", "vdd", "vdd", PUNIT_W, PUNIT_L,
+          "reference unit, lvt like the OTA pair, headroom at ss_cold")
     for i in range(RATIO):
-        why = "lvt: dVt flattens the TC" if i == 0 else "M2 unit, ratio 4"
-        s.fet(pitch * (i + 1), y + 200, f"M2{'abcd'[i]}", "nfet_01v8_lvt", "pb", "nb", "ns", "vss", UNIT_W, UNIT_L, why)
-    s.resistor(pitch * (RATIO + 1), y + 200, "Rs", "ns", "vss", RS_W, RS_L, "sets 10 uA, long body for tracking")
+        why = "M2 unit, ratio 4, body on its source" if i == 0 else "M2 unit"
+        s.fet(pitch * (i + 1), y, f"M2{'abcd'[i]}", "pfet_01v8_lvt", "ng", "pg", "ns", "ns", PUNIT_W, PUNIT_L, why)
+    s.fet(0, y + 200, "M4", "nfet_01v8", "pg", "ng", "vss", "vss", NUNIT_W, NUNIT_L, "copies the M2 current into M1")
+    s.fet(pitch, y + 200, "M3", "nfet_01v8", "ng", "ng", "vss", "vss", NUNIT_W, NUNIT_L, "NMOS reference, L 2 for ro")
+
+    # RS FROM FILTER UNITS
+    y = -300
+    s.text(pitch * 6 - 40, y - 120, "RS, 34 FILTER RESISTOR UNITS", 0.3)
+    nodes = ["vdd"] + [f"rs{i}" for i in range(1, RS_UNITS)] + ["ns"]
+    for i in range(RS_UNITS):
+        why = "the filter unit, so gm tracks 1/R of the filter" if i == 0 else ""
+        s.resistor(pitch * 6 + 100 * (i % 12), y + 120 * (i // 12), f"Rs{i + 1}", nodes[i], nodes[i + 1],
+                   RES_W, RES_L, why)
 
     # START-UP
+    # The pull-up keeps su high until the core itself draws current through Msense, so
+    # there is no state with the core off and the injector off. Once the core runs, su
+    # sits near vss and Minj is held off with a negative VGS at every corner and supply.
+    y = 100
     s.text(pitch * 6 - 40, y - 120, "START-UP", 0.3)
-    s.fet(pitch * 6, y, "Ms", "nfet_01v8", "vdd", "pb", "nb", "vss", START_W, START_L,
-          "on while pb is high, VGS below 0.45 V once running")
+    s.fet(pitch * 6, y, "Mpull", "pfet_01v8", "su", "vss", "vdd", "vdd", PULLUP_W, PULLUP_L,
+          "long, under 1.5 uA at ff_cold")
+    s.fet(pitch * 6, y + 200, "Msense", "nfet_01v8", "su", "ng", "vss", "vss", SENSE_W, SENSE_L,
+          "beats the pull-up once the core draws 3 uA")
+    s.fet(pitch * 7, y, "Minj", "nfet_01v8", "vdd", "su", "ng", "vss", INJECT_W, INJECT_L,
+          "injects into the NMOS reference")
 
-    # PMOS OUTPUTS
+    # SOURCED OUTPUTS
     y = 200
     s.text(-100, y - 120, "SOURCED OUTPUTS", 0.3)
     x = 0
     for out in ("ib_buf", "ib_buf_q"):
         for i in range(2):
-            why = "two units, 20 uA, VSD above 0.7 V" if i == 0 else "second unit"
-            s.fet(x, y, f"Mp_{out}_{i}", "pfet_01v8_lvt", out, "pb", "vdd", "vdd", UNIT_W, UNIT_L, why)
+            why = "two M1 units, 20 uA" if i == 0 else "second unit"
+            s.fet(x, y, f"Mp_{out}_{i}", "pfet_01v8_lvt", out, "pg", "vdd", "vdd", PUNIT_W, PUNIT_L, why)
             x += pitch
 
-    # NMOS OUTPUTS
+    # SUNK OUTPUTS
     y = 500
     s.text(-100, y - 120, "SUNK OUTPUTS", 0.3)
     x = 0
     for out in ("ib_ota", "ib_ota_q", "ib_rep"):
         for i in range(2):
-            why = "two M1 units, 20 uA" if i == 0 else "second unit"
-            s.fet(x, y, f"Mn_{out}_{i}", "nfet_01v8", out, "nb", "vss", "vss", UNIT_W, UNIT_L, why)
+            why = "two M3 units, 20 uA" if i == 0 else "second unit"
+            s.fet(x, y, f"Mn_{out}_{i}", "nfet_01v8", out, "ng", "vss", "vss", NUNIT_W, NUNIT_L, why)
             x += pitch
 
     # CM REFERENCE DIVIDERS
@@ -136,7 +164,7 @@ def build():
     # WIRE LOADS
     y = 1500
     s.text(-100, y - 120, "WIRE LOADS", 0.3)
-    loads = [("pb", 10), ("nb", 10), ("ns", 4), ("ib_buf", 20), ("ib_buf_q", 20), ("ib_ota", 20),
+    loads = [("pg", 10), ("ng", 10), ("ns", 10), ("su", 2), ("ib_buf", 20), ("ib_buf_q", 20), ("ib_ota", 20),
              ("ib_ota_q", 20), ("ib_rep", 20), ("vcmo", 20), ("vcmb", 20)]
     for i, (net, femto) in enumerate(loads):
         s.wire(pitch * i, y, f"Cw{i + 1}", net, femto)

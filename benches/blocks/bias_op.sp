@@ -28,6 +28,7 @@ xlrep drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.
 
 .control
 set num_threads=1
+save v(xdut.su) @m.xdut.xminj.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmpull.msky130_fd_pr__pfet_01v8[id]
 save vcmo vcmb vmbuf#branch vmbufq#branch vmota#branch vmotaq#branch vmrep#branch vpin#branch vsup#branch
 tran 10n 20u
 
@@ -41,6 +42,11 @@ meas tran vcmb_v avg v(vcmb) from=15u to=20u
 meas tran ipin avg i(vpin) from=15u to=20u
 meas tran isup avg i(vsup) from=15u to=20u
 
+* START-UP LEG ONCE RUNNING
+meas tran inject avg @m.xdut.xminj.msky130_fd_pr__nfet_01v8[id] from=15u to=20u
+meas tran ipull avg @m.xdut.xmpull.msky130_fd_pr__pfet_01v8[id] from=15u to=20u
+meas tran vsu avg v(xdut.su) from=15u to=20u
+
 let ib_buf_ua = 1e6 * ib_buf
 let ib_buf_q_ua = 1e6 * ib_buf_q
 let ib_ota_ua = 1e6 * ib_ota
@@ -48,6 +54,8 @@ let ib_ota_q_ua = 1e6 * ib_ota_q
 let ib_rep_ua = 1e6 * ib_rep
 let bias_idd_ma = 1e3 * ipin
 let bias_supply_ma = -1e3 * isup
-print ib_buf_ua ib_buf_q_ua ib_ota_ua ib_ota_q_ua ib_rep_ua vcmo_v vcmb_v bias_idd_ma bias_supply_ma
+let inject_fa = 1e15 * inject
+let pullup_ua = 1e6 * abs(ipull)
+print ib_buf_ua ib_buf_q_ua ib_ota_ua ib_ota_q_ua ib_rep_ua vcmo_v vcmb_v bias_idd_ma bias_supply_ma inject_fa pullup_ua vsu
 .endc
 .end
