@@ -93,7 +93,7 @@ class Sheet:
         self.label(x, y - 30, net, 1)
         self.label(x, y + 30, "vss", 1)
 
-    def string(self, x, top, count, rows, vss, column=100):
+    def string(self, x, top, prefix, width, length, count, rows, vss, column=100):
         """A serpentine of equal resistors from the top end; returns the point of every node."""
         nodes = []
         leave = None
@@ -103,7 +103,7 @@ class Sheet:
             height = min(rows, count - col * rows)
             cx = x + column * col
             cy = top + 80 * (k if down else height - 1 - k)
-            pins = self.resistor(cx, cy, *self.unit(n))
+            pins = self.resistor(cx, cy, f"{prefix}{n + 1}", width, length)
             enter, leave_next = (pins["top"], pins["bottom"]) if down else (pins["bottom"], pins["top"])
             if leave is None:
                 nodes.append(enter)
@@ -127,7 +127,7 @@ class Sheet:
         for x1, y1, x2, y2 in self.segments:
             stops.update(((x1, y1), (x2, y2)))
         for x1, y1, x2, y2 in self.segments:
-            inner = sorted(p for p in stops if p not in ((x1, y1), (x2, y2)) and on_segment(p, x1, y1, x2, y2))
+            inner = [p for p in stops if p not in ((x1, y1), (x2, y2)) and on_segment(p, x1, y1, x2, y2)]
             points = sorted([(x1, y1), *inner, (x2, y2)], key=lambda p: (p[0] - x1) ** 2 + (p[1] - y1) ** 2)
             for (ax, ay), (bx, by) in zip(points, points[1:]):
                 self.lines.append(f"N {ax} {ay} {bx} {by} {{}}")
@@ -190,10 +190,9 @@ def build():
     s.path((220, -250), (200 + 140 * (RATIO - 1) + 20, -250))
 
     # RS FROM FILTER UNITS
-    s.title(880, -660, "RS, 34 FILTER RESISTOR UNITS")
+    s.title(880, -660, f"RS, {RS_UNITS} FILTER RESISTOR UNITS")
     s.text(880, -630, "the filter unit, so gm tracks 1/R of the filter", 0.15)
-    s.unit = lambda k: (f"Rs{k + 1}", RES_W, RES_L)
-    nodes = s.string(900, -500, RS_UNITS, 5, vss)
+    nodes = s.string(900, -500, "Rs", RES_W, RES_L, RS_UNITS, 5, vss)
     s.path(nodes[0], (900, vdd))
     s.path(nodes[-1], (nodes[-1][0], -110), (780, -110), (780, -350), (220, -350))
     s.label(780, -350, "ns")
@@ -208,7 +207,7 @@ def build():
     s.path(pull["b"], (1710, -440), (1710, vdd))
     s.path(pull["g"], (1610, -440), (1610, vss))
     s.path(pull["d"], (1680, -300), (1680, -210))
-    sense = s.fet(1660, -180, "Msense", "nfet_01v8", SENSE_W, SENSE_L, "beats the pull-up above 3 uA")
+    sense = s.fet(1660, -180, "Msense", "nfet_01v8", SENSE_W, SENSE_L, "pulls su down once M3 carries 2 uA")
     s.path(sense["s"], (1680, vss))
     s.path(sense["b"], (1710, -180), (1710, vss))
     s.label(1640, -180, "ng")
@@ -267,8 +266,7 @@ def build():
     s.label(-80, vss, "vss")
 
     s.text(40, 740, "equal units, 6.8 uA at 1.8 V", 0.15)
-    s.unit = lambda k: (f"Rb{k + 1}", DIV_W, CMB_L)
-    nodes = s.string(0, 760, CMB_UNITS, CMB_UNITS, vss)
+    nodes = s.string(0, 760, "Rb", DIV_W, CMB_L, CMB_UNITS, CMB_UNITS, vss)
     s.path(nodes[0], (0, vdd))
     s.path(nodes[-1], (0, vss))
     tap = nodes[CMB_UNITS - CMB_TAP]
@@ -278,8 +276,7 @@ def build():
     s.label(140, tap[1], "vcmb", 1)
 
     s.text(360, 640, "equal units, 4.8 uA at 1.8 V", 0.15)
-    s.unit = lambda k: (f"Ro{k + 1}", DIV_W, CMO_L)
-    nodes = s.string(320, 760, CMO_UNITS, 7, vss)
+    nodes = s.string(320, 760, "Ro", DIV_W, CMO_L, CMO_UNITS, 7, vss)
     s.path(nodes[0], (320, vdd))
     s.path(nodes[-1], (nodes[-1][0], 715), (700, 715), (700, vss))
     tap = nodes[CMO_UNITS - CMO_TAP]
