@@ -10,7 +10,7 @@ vsup vdd 0 pwl 0 0 1u {vdd}
 xdut vdd 0 ib_buf ib_ota ib_buf_q ib_ota_q ib_rep vcmo vcmb potis_bias
 
 * LOADS
-* The buffer's and the OTA's reference diodes, as in the channel and the Q channel.
+* The buffer's and the OTA's reference diodes, as in the start-up bench.
 vmbuf ib_buf dbuf 0
 xlbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 vmbufq ib_buf_q dbufq 0
@@ -23,9 +23,10 @@ vmrep drep ib_rep 0
 xlrep drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 
 * GM PROBES
-* Device names inside the cell are not kept once it is extracted, so gm of M1 is not read
-* with @m. Two copies of the unit sit at M1's drain and gate voltage plus and minus 10 mV,
-* and gm is their current difference over 20 mV.
+* signoff renumbers a cell's devices outside --schematic runs, so gm of M1 is not read
+* with @m. Two copies of the unit sit at M1's drain voltage with their gates 10 mV above
+* and below it, and gm is their current difference over 20 mV. The copies draw their own
+* mismatch, so the figure means something at the corners only.
 edr dcopy 0 xdut.pg 0 1
 vshi ghi dcopy {step}
 vslo dcopy glo {step}
