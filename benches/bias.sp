@@ -23,10 +23,10 @@ vmrep drep ib_rep 0
 xlrep drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 
 * GM PROBES
-* signoff can renumber a cell's devices (an @m probe needs --schematic), so gm of M1 is
-* not read with @m. Two copies of the unit sit at M1's drain voltage with their gates 10 mV above
-* and below it, and gm is their current difference over 20 mV. The copies draw their own
-* mismatch, so the figure means something at the corners only.
+* signoff can renumber a cell's devices (an @m probe needs --schematic), so gm of M1
+* is not read with @m. Two copies of the unit sit at M1's drain voltage with their gates
+* 10 mV above and below it, and gm is their current difference over 20 mV. The copies
+* draw their own mismatch, so the figure holds at the corners only.
 edr dcopy 0 xdut.pg 0 1
 vshi ghi dcopy {step}
 vslo dcopy glo {step}
