@@ -100,9 +100,30 @@ runs in weak inversion.
 
 The first start-up leg sensed the core through a mirror and an inverter. During a 1 us
 ramp its sense node rose through leakage and turned the injector off before the core could
-hold itself, so the core stayed at zero current. The leg is now one device whose drive comes
-from the core's own gate voltages, so it cannot latch. The bias PMOS are pfet_01v8_lvt for
-headroom at 1.62 V.
+hold itself, so the core stayed at zero current. The next leg was one device driven from
+the core's own gate voltages, which could not latch off (see the next note for why it went).
+
+## Start-up injector on at high supply
+
+The one-device injector saw vdd - VSG - VGS of the core, which grows with supply, and it
+carried 0.19 uA at ff, 85 C, 1.98 V. In the constant-gm cell a long, always-on pull-up holds
+the injector's gate high until the core's own current, through a half unit on the NMOS
+reference, pulls it down. With the core running that gate sits at 17 mV and the injector has
+a negative VGS, and no state has both the core and the injector off.
+
+## Constant-gm core stuck with its mirror in triode
+
+A first constant-gm core of W 4 L 2 devices on a single 2.8 kohm resistor settled near 70 uA
+with its NMOS mirror in triode instead of at the constant-gm point. The designed current
+1/(2 beta Rs^2) was more than the mirror could carry in saturation. The core now uses W 16 L 2
+pfet_01v8_lvt devices on 34 filter resistor units, about 10 uA a side.
+
+## Bias current spread costs rejection when cold
+
+With gm held constant, the bias currents run from 12.5 uA at ss_cold to 29.6 uA at ff_hot
+against 20.8 uA at tt. At ss_cold the OTA's output devices, which are not the core's device
+type, lost transconductance with the current, and rejection there fell from 40.3 to 38.7 dB.
+It still holds, and the OTA is sized against this spread.
 
 ## OTA outputs latched at vdd
 
