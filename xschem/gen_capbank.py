@@ -9,19 +9,32 @@ MIM_EDGE_FF = 0.19   # fF/um of its perimeter
 BOTTOM_PLATE = 0.016  # metal3 bottom plate to substrate, as a share of the MIM value
 WIRE_FF_PER_PF = 3.0  # estimated routing load on top and bot
 MAX_SIDE = 30.0
+MAX_FINGER = 8.0     # um, longest switch finger
 
-# name: (nominal pF, switch width per unit in um, extra units on the fixed part)
+FIXED = 0.62
+UNIT = 0.025
+
+# SWITCHES
+# Sized for Ron C of at most 0.16 ns per bit at every corner, worst at ss_hot. The gate
+# only reaches vdd, so every switch is lvt and the widths double with the unit count.
+# name: (nominal pF, switch model, switch width per unit in um, extra units on the fixed part, why)
 BANKS = {
-    "potis_capbank_c1": (6.10, 1.0, 0.0),
-    "potis_capbank_c2": (9.84, 1.5, 0.0),
-    "potis_capbank_cf": (25.4, 4.0, 0.0),
+    "potis_capbank_c1": (6.10, "nfet_01v8_lvt", 3.0, 0.0,
+                         "source at vcmo on the OTA input, 0.13 ns at ss_hot"),
+    "potis_capbank_c2": (9.84, "nfet_01v8_lvt", 4.5, 0.0,
+                         "source at vss, same switch as the replica bank so that the two track"),
+    "potis_capbank_cf": (25.4, "nfet_01v8_lvt", 18.0, 0.0,
+                         "source on the OTA output, 0.16 ns at ss_hot with vcmo + 0.2 V"),
     # The replica carries half a unit less than the filter's C2 bank, so that the
     # search, which keeps a bit while the replica is still too small, rounds to the
     # nearest code instead of truncating.
-    "potis_capbank_rep": (9.84, 1.5, -0.5),
+    "potis_capbank_rep": (9.84, "nfet_01v8_lvt", 4.5, -0.5,
+                          "source at vcmo on the replica OTA input, 0.14 ns at ss_hot"),
 }
-FIXED = 0.62
-UNIT = 0.025
+
+FET_AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
+             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
+             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
 
 
 def side_for(pf):
@@ -38,68 +51,100 @@ def mim_count(pf):
     return count
 
 
-def text(x, y, words):
-    return f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}"
+def fingers_for(width):
+    """Even finger count, so the shared inner drains land on bot."""
+    return max(2, 2 * math.ceil(width / (2 * MAX_FINGER)))
 
 
-def label(x, y, net, name, flip=0):
-    return f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name={name} sig_type=std_logic lab={net}}}"
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+
+    def text(self, x, y, words, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def label(self, x, y, net, flip=0):
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def name(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_wire.sym}} {x} {y} 0 0 {{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def wire(self, x1, y1, x2, y2, net):
+        self.lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+
+    def mim(self, x, y, name, side, count):
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
+                          f"W={side:.2f} L={side:.2f} MF={count} spiceprefix=X}}")
+
+    def load(self, x, y, name, farads):
+        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={farads} footprint=1206 device=\"wire load\"}}")
+
+    def switch(self, x, y, name, model, width):
+        # Mirrored top to bottom: source up to the unit, drain down to bot.
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 2 1 {{name={name} L=0.15 W={width:g} "
+                          f"nf={fingers_for(width)} mult=1 {FET_AREAS} model={model} spiceprefix=X}}")
 
 
-def mim(x, y, name, top, bot, side, count, labels):
-    lines = [f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={side:.2f} L={side:.2f} MF={count} spiceprefix=X}}"]
-    lines.append(label(x, y - 30, top, next(labels), 1))
-    lines.append(label(x, y + 30, bot, next(labels), 1))
-    return lines
-
-
-def nfet(x, y, name, drain, gate, source, width):
-    fet = (f"C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} L=0.15 W={width:g} nf=1 mult=1 "
-           "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
-           "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
-           "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}")
-    return [fet]
-
-
-def wire(x, y, name, node, farads, labels):
-    return [f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={farads} footprint=1206 device=\"wire load\"}}",
-            label(x, y - 30, node, next(labels), 1), label(x, y + 30, "vss", next(labels), 1)]
-
-
-def bank(name, nominal, switch_width, extra):
-    labels = (f"l{n}" for n in range(1, 1000))
+def bank(nominal, model, switch_width, extra, why):
+    sheet = Sheet()
     unit = UNIT * nominal
     fixed = FIXED * nominal + extra * unit
-    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    lines.append(text(-400, -300, f"Generated by gen_capbank.py: C = {fixed:.3f} pF + code x {unit:.4f} pF"))
+    sheet.text(-400, -300, f"C = {fixed:.3f} pF + code x {unit:.4f} pF", 0.3)
     for n, port in enumerate(["top", "bot", "d0", "d1", "d2", "d3", "d4", "vss"]):
         kind = "iopin" if port in ("top", "bot", "vss") else "ipin"
-        lines.append(f"C {{devices/{kind}.sym}} -400 {-200 + 20 * n} 0 0 {{name=p{n + 1} lab={port}}}")
+        sheet.lines.append(f"C {{devices/{kind}.sym}} -400 {-200 + 20 * n} 0 0 {{name=p{n + 1} lab={port}}}")
 
+    # FIXED PART
     count = mim_count(fixed)
-    lines += mim(0, 0, "Cfix", "top", "bot", side_for(fixed / count), count, labels)
-    lines.append(text(20, 40, f"fixed {FIXED:g} of nominal{' less half a unit' if extra else ''}, {count} squares"))
-    lines += wire(0, 200, "Cw1", "bot", f"{BOTTOM_PLATE * fixed:.3g}p", labels)
+    sheet.mim(0, 0, "Cfix", side_for(fixed / count), count)
+    sheet.text(20, 20, f"{FIXED:g} of nominal{' less half a unit' if extra else ''}, {count} squares")
+    sheet.wire(0, -30, 0, -80, "top")
+    sheet.wire(0, 30, 0, 200, "bot")
 
+    # UNITS AND SWITCHES
     unit_side = side_for(unit)
+    last = 0
     for bit in range(5):
         x, node = 200 + 200 * bit, f"b{bit}"
-        lines += mim(x, 0, f"Cu{bit}", "top", node, unit_side, 2 ** bit, labels)
-        lines.append(text(x + 20, 40, f"{2 ** bit} units"))
-        width = switch_width * 2 ** bit
-        lines += nfet(x, 150, f"M{bit}", node, f"d{bit}", "bot", width)
-        lines += [label(x + 20, 120, node, next(labels), 1), label(x - 20, 150, f"d{bit}", next(labels)),
-                  label(x + 20, 180, "bot", next(labels), 1), label(x + 20, 150, "vss", next(labels), 1)]
-        lines.append(text(x + 40, 160, f"Ron x C under 0.2 ns at 1 V drive"))
-        lines += wire(x, 300, f"Cw{bit + 2}", node, f"{BOTTOM_PLATE * unit * 2 ** bit * 1e3 + 2:.3g}f", labels)
-    lines += wire(1300, 0, "Cw7", "top", f"{WIRE_FF_PER_PF * nominal:.3g}f", labels)
-    return "\n".join(lines) + "\n"
+        sheet.mim(x, 0, f"Cu{bit}", unit_side, 2 ** bit)
+        sheet.text(x + 20, 20, f"{2 ** bit} units")
+        sheet.wire(x, -30, x, -80, "top")
+        sheet.wire(last, -80, x, -80, "top")
+        sheet.wire(x, 30, x, 50, node)
+        sheet.wire(x, 50, x, 70, node)
+        sheet.wire(x, 50, x + 60, 50, node)
+        sheet.name(x + 30, 50, node)
+        sheet.load(x + 60, 80, f"Cw{bit + 2}", f"{BOTTOM_PLATE * unit * 2 ** bit * 1e3 + 2:.3g}f")
+        sheet.label(x + 60, 110, "vss", 1)
+
+        sheet.switch(x - 20, 100, f"M{bit}", model, switch_width * 2 ** bit)
+        sheet.label(x - 40, 100, f"d{bit}")
+        sheet.label(x, 100, "vss", 1)
+        sheet.text(x + 20, 140, why if bit == 0 else f"{2 ** bit} x M0")
+        sheet.wire(x, 130, x, 200, "bot")
+        sheet.wire(last, 200, x, 200, "bot")
+        last = x
+
+    # WIRE LOADS
+    sheet.load(-100, 230, "Cw1", f"{BOTTOM_PLATE * fixed:.3g}p")
+    sheet.wire(-100, 200, 0, 200, "bot")
+    sheet.label(-100, 260, "vss", 1)
+    sheet.load(-100, -50, "Cw7", f"{WIRE_FF_PER_PF * nominal:.3g}f")
+    sheet.wire(-100, -80, 0, -80, "top")
+    sheet.label(-100, -20, "vss", 1)
+
+    sheet.label(last, -80, "top", 1)
+    sheet.label(last, 200, "bot", 1)
+    return "\n".join(sheet.lines) + "\n"
 
 
 def main():
     here = Path(__file__).resolve().parent
-    for name, (nominal, switch_width, extra) in BANKS.items():
-        (here / f"{name}.sch").write_text(bank(name, nominal, switch_width, extra))
+    for name, spec in BANKS.items():
+        (here / f"{name}.sch").write_text(bank(*spec))
 
 
 if __name__ == "__main__":
