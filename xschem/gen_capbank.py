@@ -15,21 +15,21 @@ FIXED = 0.62
 UNIT = 0.025
 
 # SWITCHES
-# Sized for Ron C of at most 0.16 ns per bit at every corner, worst at ss_hot. The gate
+# Sized for Ron C of at most 0.18 ns per bit at every corner, worst at ss_hot. The gate
 # only reaches vdd, so every switch is lvt and the widths double with the unit count.
 # name: (nominal pF, switch model, switch width per unit in um, extra units on the fixed part, why)
 BANKS = {
-    "potis_capbank_c1": (6.10, "nfet_01v8_lvt", 3.0, 0.0,
-                         "source at vcmo on the OTA input, 0.13 ns at ss_hot"),
-    "potis_capbank_c2": (9.84, "nfet_01v8_lvt", 4.5, 0.0,
+    "potis_capbank_c1": (6.10, "nfet_01v8_lvt", 2.5, 0.0,
+                         "source at vcmo on the OTA input, 0.16 ns at ss_hot"),
+    "potis_capbank_c2": (9.84, "nfet_01v8_lvt", 4.0, 0.0,
                          "source at vss, same switch as the replica bank so that the two track"),
-    "potis_capbank_cf": (25.4, "nfet_01v8_lvt", 18.0, 0.0,
-                         "source on the OTA output, 0.16 ns at ss_hot with vcmo + 0.2 V"),
+    "potis_capbank_cf": (25.4, "nfet_01v8_lvt", 16.0, 0.0,
+                         "source on the OTA output, 0.18 ns at ss_hot with vcmo + 0.2 V"),
     # The replica carries half a unit less than the filter's C2 bank, so that the
     # search, which keeps a bit while the replica is still too small, rounds to the
     # nearest code instead of truncating.
-    "potis_capbank_rep": (9.84, "nfet_01v8_lvt", 4.5, -0.5,
-                          "source at vcmo on the replica OTA input, 0.14 ns at ss_hot"),
+    "potis_capbank_rep": (9.84, "nfet_01v8_lvt", 4.0, -0.5,
+                          "source at vcmo on the replica OTA input, 0.15 ns at ss_hot"),
 }
 
 FET_AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "

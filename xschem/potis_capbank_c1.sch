@@ -27,10 +27,10 @@ N 200 50 260 50 {lab=b0}
 C {devices/lab_wire.sym} 230 50 0 0 {name=l1 sig_type=std_logic lab=b0}
 C {devices/capa.sym} 260 80 0 0 {name=Cw2 m=1 value=4.44f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 260 110 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 100 2 1 {name=M0 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 100 2 1 {name=M0 L=0.15 W=2.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 160 100 0 0 {name=l3 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 200 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {source at vcmo on the OTA input, 0.13 ns at ss_hot} 220 140 0 0 0.2 0.2 {}
+T {source at vcmo on the OTA input, 0.16 ns at ss_hot} 220 140 0 0 0.2 0.2 {}
 N 200 130 200 200 {lab=bot}
 N 0 200 200 200 {lab=bot}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cu1 model=cap_mim_m3_1 W=8.54 L=8.54 MF=2 spiceprefix=X}
@@ -43,7 +43,7 @@ N 400 50 460 50 {lab=b1}
 C {devices/lab_wire.sym} 430 50 0 0 {name=l5 sig_type=std_logic lab=b1}
 C {devices/capa.sym} 460 80 0 0 {name=Cw3 m=1 value=6.88f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 460 110 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 100 2 1 {name=M1 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 100 2 1 {name=M1 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 100 0 0 {name=l7 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 400 100 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {2 x M0} 420 140 0 0 0.2 0.2 {}
@@ -59,7 +59,7 @@ N 600 50 660 50 {lab=b2}
 C {devices/lab_wire.sym} 630 50 0 0 {name=l9 sig_type=std_logic lab=b2}
 C {devices/capa.sym} 660 80 0 0 {name=Cw4 m=1 value=11.8f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 660 110 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 100 2 1 {name=M2 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 100 2 1 {name=M2 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 560 100 0 0 {name=l11 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 600 100 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {4 x M0} 620 140 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ N 800 50 860 50 {lab=b3}
 C {devices/lab_wire.sym} 830 50 0 0 {name=l13 sig_type=std_logic lab=b3}
 C {devices/capa.sym} 860 80 0 0 {name=Cw5 m=1 value=21.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 860 110 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 100 2 1 {name=M3 L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 100 2 1 {name=M3 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l15 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 800 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {8 x M0} 820 140 0 0 0.2 0.2 {}
@@ -91,7 +91,7 @@ N 1000 50 1060 50 {lab=b4}
 C {devices/lab_wire.sym} 1030 50 0 0 {name=l17 sig_type=std_logic lab=b4}
 C {devices/capa.sym} 1060 80 0 0 {name=Cw6 m=1 value=41f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1060 110 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 100 2 1 {name=M4 L=0.15 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 100 2 1 {name=M4 L=0.15 W=40 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 100 0 0 {name=l19 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 1000 100 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {16 x M0} 1020 140 0 0 0.2 0.2 {}
