@@ -11,6 +11,12 @@ WIRE_FF_PER_PF = 3.0  # estimated routing load on top and bot
 MAX_SIDE = 30.0
 MAX_FINGER = 8.0     # um, longest switch finger
 
+# Each gate is fed from its code line through about 50 kohm of res_high_po. Above a few
+# MHz the gate then follows the channel, so the gate capacitance of the wide switches
+# stops loading the OTA's input and output. Driven straight from the line, it took
+# 4 degrees from the OTA's differential phase margin.
+GATE_RES_W, GATE_RES_L = 0.35, 49.0
+
 FIXED = 0.62
 UNIT = 0.025
 
@@ -82,6 +88,10 @@ class Sheet:
     def load(self, x, y, name, farads):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={farads} footprint=1206 device=\"wire load\"}}")
 
+    def resistor(self, x, y, name, width, length):
+        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={width:g} L={length:g} "
+                          f"model=res_high_po spiceprefix=X mult=1}}")
+
     def switch(self, x, y, name, model, width):
         # Mirrored top to bottom: source up to the unit, drain down to bot.
         self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 2 1 {{name={name} L=0.15 W={width:g} "
@@ -121,7 +131,13 @@ def bank(nominal, model, switch_width, extra, why):
         sheet.label(x + 60, 110, "vss", 1)
 
         sheet.switch(x - 20, 100, f"M{bit}", model, switch_width * 2 ** bit)
-        sheet.label(x - 40, 100, f"d{bit}")
+        sheet.resistor(x - 80, 130, f"Rg{bit}", GATE_RES_W, GATE_RES_L)
+        if bit == 0:
+            sheet.text(x - 180, 170, "50 kohm, gate isolation")
+        sheet.wire(x - 80, 100, x - 40, 100, f"g{bit}")
+        sheet.name(x - 60, 100, f"g{bit}")
+        sheet.label(x - 80, 160, f"d{bit}")
+        sheet.label(x - 100, 130, "vss")
         sheet.label(x, 100, "vss", 1)
         sheet.text(x + 20, 140, why if bit == 0 else f"{2 ** bit} x M0")
         sheet.wire(x, 130, x, 200, "bot")
