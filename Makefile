@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all kit netlists schematics rtl sim test unit signoff pending crossings noise-shares clean
+.PHONY: all kit netlists schematics rtl sim test unit signoff pending crossings blocks clean
 
 all: netlists rtl
 
@@ -65,13 +65,15 @@ crossings: all
 	done; done
 	cat build/crossings/summary.txt
 
-# NOISE SHARES
-# Run outside CI: the IP's noise split by block and device at tt and ss_hot.
-noise-shares: all
+# SPLIT BY BLOCK
+# Run outside CI: the IP's noise by block and device at tt and ss_hot, and the supply
+# current of each block at tt.
+blocks: all
 	for corner in tt ss_hot; do \
-		signoff sim sweeps/noise.toml noise_shares --corner $$corner --samples 0 \
-			--out build/noise/$$corner || exit 1; \
+		signoff sim sweeps/blocks.toml noise_shares --corner $$corner --samples 0 \
+			--out build/blocks/noise_$$corner || exit 1; \
 	done
+	signoff sim sweeps/blocks.toml power_split --corner tt --samples 0 --out build/blocks/power_tt
 
 # TESTS AND SIGN-OFF
 unit: all

@@ -1,0 +1,62 @@
+"""The power-split bench: supply current of each block after calibration, and the I/Q power it adds up to."""
+
+import re
+import sys
+
+from potis import measure
+from potis.filter_bench import CORE, MIXER, held_logic, references, supplies
+from potis.loops_bench import LEVELS, add_lines, rewire
+from potis.spice import ROOT, Corner, SimulationError, read_columns, run
+
+CODE = 16
+SETTLE_S = 3e-6
+WINDOW_S = 1e-6
+
+# block: (subcircuit, instance, its supply net)
+BLOCKS = {
+    "buffer": ("potis_channel", "xbuf", "vdd"),
+    "ota": ("potis_zx", "xamp", "vdd"),
+    "bias": ("potis_core", "xbias", "vdd"),
+    "q_bias_loads": ("potis_core", "xq", "vdd"),
+    "replica": ("potis_core", "xrep", "vdd"),
+    "comparator": ("potis_core", "xcomp", "vdd"),
+}
+
+
+def metered_circuit(corner):
+    """The cells and the SPICE levels with an ammeter in the supply pin of every block."""
+    text = "\n".join([corner.netlist.read_text()] + [(ROOT / "spice" / f"{level}.spice").read_text() for level in LEVELS])
+    text = re.sub(r"(?im)^\.include .*$", "", text)
+    for block, (cell, instance, net) in BLOCKS.items():
+        text = rewire(text, cell, instance, net, f"{net}_{block}")
+        text = add_lines(text, cell, [f"vmeter_{block} {net} {net}_{block} 0"])
+    return text
+
+
+def main():
+    corner = Corner()
+    circuit = corner.folder / "metered.spice"
+    circuit.write_text(metered_circuit(corner))
+    paths = {"buffer": "xcore.xch", "ota": "xcore.xch.xzx"}
+    meters = [f"i(v.{paths.get(block, 'xcore')}.vmeter_{block})" for block in BLOCKS]
+    body = [supplies(corner.vdd), MIXER.format(noisy=0, drive=0), references(corner.vdd),
+            *held_logic(CODE, corner.vdd), CORE, ".control", "set num_threads=1",
+            f"tran 1n {SETTLE_S} 0 10n", "let channel = -i(vddch)", "let shared = -i(vdd)",
+            "wrdata power.txt channel shared " + " ".join(meters), ".endc"]
+    run(corner, "power", "\n".join(body), circuit=circuit)
+    time, channel, shared, *blocks = read_columns(corner.folder / "power.txt", 2 + len(BLOCKS))
+
+    start = SETTLE_S - WINDOW_S
+    currents = {"vddch": measure.average(time, channel, start, SETTLE_S), "vdd": measure.average(time, shared, start, SETTLE_S)}
+    currents |= {block: measure.average(time, values, start, SETTLE_S) for block, values in zip(BLOCKS, blocks)}
+    for name, current in currents.items():
+        print(f"i_{name}_ma = {1e3 * current:.5g}")
+    print(f"p_iq_mw = {measure.power_iq_mw(corner.vdd, currents['vddch'], currents['vdd']):.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"power-split bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

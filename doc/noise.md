@@ -1,13 +1,13 @@
 # Noise by block
 
-The noise-share bench (`make noise-shares`, potis/noise_bench.py) calibrates the channel,
+The noise-share bench (`make blocks`, potis/noise_bench.py) calibrates the channel,
 then runs .noise with the mixer's resistor noiseless and splits the integrated input-referred
 noise power from 10 kHz to 10 MHz by block. ngspice integrates the density its own way, so
 its total reads a few percent above the filter bench's in_rms_na.
 
 ## Before the mends
 
-From `signoff sim sweeps/noise.toml noise_shares` at tt and at ss_hot, on commit c4a4e8a
+From the noise_shares bench at tt and at ss_hot, on commit c4a4e8a, where its configuration was sweeps/noise.toml
 (schematic, threshold-difference bias, first OTA).
 
 | block | tt | ss_hot |
