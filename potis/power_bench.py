@@ -40,7 +40,10 @@ def main():
     paths = {"buffer": "xcore.xch", "ota": "xcore.xch.xzx"}
     meters = [f"i(v.{paths.get(block, 'xcore')}.vmeter_{block})" for block in BLOCKS]
     body = [supplies(corner.vdd), MIXER.format(noisy=0, drive=0), references(corner.vdd),
-            *held_logic(CODE, corner.vdd), CORE, ".control", "set num_threads=1",
+            *held_logic(CODE, corner.vdd), CORE,
+            # The operating point leaves the comparator's latch balanced and drawing current,
+            # so it starts from the state it holds after calibration.
+            ".ic v(cmp)=0", ".control", "set num_threads=1",
             f"tran 1n {SETTLE_S} 0 10n", "let channel = -i(vddch)", "let shared = -i(vdd)",
             "wrdata power.txt channel shared " + " ".join(meters), ".endc"]
     run(corner, "power", "\n".join(body), circuit=circuit)
