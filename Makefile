@@ -7,9 +7,13 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics rtl sim test unit signoff pending crossings clean
+.PHONY: all kit netlists schematics rtl sim test unit signoff pending crossings blocks clean
 
 all: netlists rtl
+
+# KIT
+kit:
+	@test -f $(XSCHEMRC) || { echo "The SKY130 kit was not found: set PDK_ROOT to the folder that holds sky130A (now $(PDK_ROOT))."; exit 1; }
 
 # SCHEMATICS
 # Regular cells are typed out by their generators; the committed .sch must match.
@@ -19,7 +23,7 @@ schematics:
 # NETLISTS
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch | build/xschem/.home
+build/xschem/%.spice: xschem/%.sch | kit build/xschem/.home
 	HOME=$(CURDIR)/build/xschem/.home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
@@ -40,13 +44,16 @@ build/rtl/cal_sar_tb.vvp: rtl/cal_sar.sv tb/cal_sar_tb.sv
 
 # SIMULATION
 sim: all
-	signoff sim signoff/potis.toml chain --corner tt
+	@echo "Running the whole chain at tt: power-up, calibration by the search in d_cosim, then a"
+	@echo "1 MHz tone beside a 50 MHz blocker. This takes about five minutes on one core."
+	@signoff sim signoff/potis.toml chain --corner tt --samples 0 --out build/sim
+	@echo "code is the bank code that the search set; run folder: build/sim/spec/chain/tt"
 
 # CROSSINGS
 # Run once outside CI. Every bench's first line is collected in build/crossings/summary.txt,
 # misses and failed runs included.
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
-CROSSING_BENCHES := filter zin loops startup
+CROSSING_BENCHES := filter zin loops startup bias
 
 crossings: all
 	mkdir -p build/crossings
@@ -57,6 +64,16 @@ crossings: all
 		echo "exit $$? $$(head -n 1 build/crossings/$$corner.$$bench.log)" >>build/crossings/summary.txt; \
 	done; done
 	cat build/crossings/summary.txt
+
+# SPLIT BY BLOCK
+# Run outside CI: the IP's noise by block and device at tt and ss_hot, and the supply
+# current of each block at tt.
+blocks: all
+	for corner in tt ss_hot; do \
+		signoff sim sweeps/blocks.toml noise_shares --corner $$corner --samples 0 \
+			--out build/blocks/noise_$$corner || exit 1; \
+	done
+	signoff sim sweeps/blocks.toml power_split --corner tt --samples 0 --out build/blocks/power_tt
 
 # TESTS AND SIGN-OFF
 unit: all
