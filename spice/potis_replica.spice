@@ -62,10 +62,12 @@ xsoa coa outp rstb rst vdd vss potis_rep_tg
 xsob cob outn rstb rst vdd vss potis_rep_tg
 
 * PRECHARGE
-* Each bank is set to exactly vref/2 from plate to plate, whatever the OTA's offset,
-* so the differential ramp crosses zero at Rrep Crep for any offset.
-xpia cia rst vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpib cib rst vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each bank's bottom plate stays on its OTA input in reset too, and its top plate takes a
+* reference, so the bank stores the reference less the input level and the OTA's offset
+* cancels when integration starts. The bottom plates never touch vcm: a code change in
+* reset would dump the banks' charge into the shared vcmo and pull every OTA's common mode.
+xpia cia rst ain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpib cib rst aip vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpoa coa vrefn rst rstb vdd vss potis_rep_tg
 xpob cob vrefp rst rstb vdd vss potis_rep_tg
 

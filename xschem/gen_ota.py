@@ -43,7 +43,7 @@ W_PO, NF_PO = 144, 32                      # output PMOS, L 0.15, 4.5 um fingers
 N_PO = 32                                  # output PMOS to replica width ratio
 CC = (9, 9)                                # Miller capacitor W, L
 CC_REPLICA = (50, 50)                      # the replica's copy, near unity feedback
-RZ = (1.41, 0.5)                           # nulling resistor W, L
+RZ = (1.41, 1.5)                           # nulling resistor W, L, about 620 ohm
 RDG = (1.41, 1.7)                          # degeneration strip, about 660 ohm
 RSL = (0.35, 400)                          # slow path resistor
 CSL = (31, 31)                             # slow path capacitor
@@ -62,11 +62,11 @@ add(mos("nfet_01v8", "MB18", "pb", "pdb", "ibp", "vss", 4, 0.15, 1, "NMOS half: 
 add(mos("pfet_01v8", "MB3", "pb", "pdb", "vdd", "vdd", 1, 0.15, 1, "power-down pull-up"))
 add(mos("pfet_01v8_lvt", "MB4", "nb", "pb", "vdd", "vdd", W_PU, L_PU, 1, "20 uA to NMOS bias"))
 add(mos("nfet_01v8", "MB5", "nb", "nb", "vss", "vss", W_LD, L_LD, 1, "NMOS mirror unit, 20 uA"))
-add(mos("nfet_01v8", "MB9", "vbd", "nb", "vss", "vss", W_LD * 2.075, L_LD, 2, "41.5 uA, less the 20 uA of R8 leaves 21.5 uA in MB10"))
+add(mos("nfet_01v8", "MB9", "vbd", "nb", "vss", "vss", W_LD * 1.575, L_LD, 2, "31.5 uA, less the 10 uA of R8 leaves 21.5 uA in MB10"))
 add(mos("pfet_01v8", "MB10", "vbr", "vbo", "vdd", "vdd", W_PO / N_PO, 0.15, 1, f"replica of M14 at 1/{N_PO:g}, drain held near the output level"))
 add(mos("pfet_01v8_lvt", "MB17", "vbd", "vss", "vbr", "vbr", 40, 0.5, 4, "holds vbr at least one VSG above vss when cold"))
-add(res("R8", "vbo", "vbd", 0.35, 19, "0.4 V shift at 20 uA, so MB10 sees about the output VSD"))
-add(mos("pfet_01v8_lvt", "MB16", "vbo", "pb", "vdd", "vdd", W_PU, L_PU, 1, "20 uA through the shift resistor"))
+add(res("R8", "vbo", "vbd", 0.35, 38, "0.4 V shift at 10 uA, so MB10 sees about the output VSD"))
+add(mos("pfet_01v8_lvt", "MB16", "vbo", "pb", "vdd", "vdd", W_PU / 2, L_PU, 1, "10 uA through the shift resistor"))
 add(mim("C7", "vbd", "vdd", 10, 10, "dominant pole of the replica loop"))
 add(mos("pfet_01v8", "MB11", "vbo", "pdb", "vdd", "vdd", 1, 0.15, 1, "power-down pull-up"))
 add(mos("pfet_01v8", "MB12", "pdb", "pd", "vdd", "vdd", 1, 0.15, 1, "pd inverter"))
@@ -77,8 +77,8 @@ add(mos("nfet_01v8", "MB14", "nb", "pd", "vss", "vss", 0.42, 0.15, 1, "power-dow
 add(mos("pfet_01v8_lvt", "M1", "tail", "pb", "vdd", "vdd", W_PU * 30, L_PU, 30, "tail 0.6 mA, 30 units"))
 add(mos("pfet_01v8_lvt", "M2", "ap", "inp", "tail", "vdd", W_IN, L_IN, NF_IN, "gm/Id 12, no cascode: its source pole cost more margin than its gain was worth"))
 add(mos("pfet_01v8_lvt", "M3", "an", "inn", "tail", "vdd", W_IN, L_IN, NF_IN, "matched to M2"))
-add(mos("nfet_01v8", "M8", "an", "nl", "sn", "vss", W_LD * 15, L_LD, 15, "load 0.3 mA, degenerated"))
-add(mos("nfet_01v8", "M9", "ap", "nl", "sp", "vss", W_LD * 15, L_LD, 15, "load 0.3 mA, degenerated"))
+add(mos("nfet_01v8", "M8", "an", "nl", "sn", "vss", W_LD * 15, L_LD, 30, "load 0.3 mA, degenerated"))
+add(mos("nfet_01v8", "M9", "ap", "nl", "sp", "vss", W_LD * 15, L_LD, 30, "load 0.3 mA, degenerated"))
 add(res("R9", "sn", "vss", *RDG, "0.2 V at 0.3 mA cuts the load noise to a third"))
 add(res("R10", "sp", "vss", *RDG, "load degeneration"))
 
@@ -86,15 +86,15 @@ add(res("R10", "sp", "vss", *RDG, "load degeneration"))
 # The loads mirror one degenerated unit whose whole current comes from the CMFB, through
 # an RC low-pass and a PMOS mirror. This slow path gives the CM loop its DC gain and the
 # whole load current as its range; the fast path at ap/an sets the crossing.
-add(mos("nfet_01v8", "MB21", "nl", "nl", "sr1", "vss", W_LD, L_LD, 1, "load unit, 20 uA at balance"))
-for k in range(1, 16):
-    add(res(f"RD{k}", f"sr{k}", "vss" if k == 15 else f"sr{k + 1}", *RDG, "15 load strips in series" if k == 1 else "strip"))
+add(mos("nfet_01v8", "MB21", "nl", "nl", "sr1", "vss", W_LD / 2, L_LD, 1, "half load unit, 10 uA at balance"))
+for k in range(1, 31):
+    add(res(f"RD{k}", f"sr{k}", "vss" if k == 30 else f"sr{k + 1}", *RDG, "30 load strips in series" if k == 1 else "strip"))
 add(res("R11", "ncm", "ncs", *RSL, "slow path pole near 0.2 MHz with C8"))
 add(mim("C8", "ncs", "vss", *CSL, "slow path"))
-add(mos("nfet_01v8_lvt", "M6", "cs", "ncs", "vss", "vss", 8, 0.5, 1, "half of M20, 20 uA at balance"))
-add(mos("nfet_01v8_lvt", "M7", "pm", "ct", "cs", "vss", 8, 0.5, 1, "cascode from ct holds M6's drain near ncm, so the ratio holds"))
-add(mos("pfet_01v8_lvt", "MB23", "pm", "pm", "vdd", "vdd", W_PU, L_PU, 1, "PMOS diode"))
-add(mos("pfet_01v8_lvt", "MB24", "nl", "pm", "vdd", "vdd", W_PU, L_PU, 1, "sources the load unit's current"))
+add(mos("nfet_01v8_lvt", "M6", "cs", "ncs", "vss", "vss", 4, 0.5, 1, "quarter of M20, 10 uA at balance"))
+add(mos("nfet_01v8_lvt", "M7", "pm", "ct", "cs", "vss", 4, 0.5, 1, "cascode from ct holds M6's drain near ncm, so the ratio holds"))
+add(mos("pfet_01v8_lvt", "MB23", "pm", "pm", "vdd", "vdd", W_PU / 2, L_PU, 1, "PMOS diode, half unit"))
+add(mos("pfet_01v8_lvt", "MB24", "nl", "pm", "vdd", "vdd", W_PU / 2, L_PU, 1, "sources the load unit's current"))
 add(mos("nfet_01v8", "MB22", "nl", "pd", "vss", "vss", 0.42, 0.15, 1, "power-down pull-down"))
 
 # OUTPUT STAGE
@@ -108,7 +108,7 @@ add(res("R1", "vbo", "hp", *RB, "200 k sets the PMOS gate DC"))
 add(res("R2", "vbo", "hn", *RB, "200 k"))
 
 # COMPENSATION
-add(res("R3", "ap", "zp", *RZ, "one 390 ohm unit, best DM phase margin in the filter"))
+add(res("R3", "ap", "zp", *RZ, "about 620 ohm, best DM phase margin in the filter with the crossings"))
 add(res("R4", "an", "zn", *RZ, "nulling resistor"))
 add(mim("C3", "zp", "outp", *CC, "0.17 pF; at 0.13 pF the filter loop falls under 45 degrees"))
 add(mim("C4", "zn", "outn", *CC, "Miller capacitor"))
@@ -121,10 +121,10 @@ add(mim("C6", "outn", "cms", *CCM, "CM sense bypass"))
 add(mos("pfet_01v8_lvt", "M16", "ct", "pb", "vdd", "vdd", W_PU * 4, L_PU, 4, "CMFB tail 80 uA"))
 add(res("R7", "cms", "cmg", 1.41, 0.5, "one 390 ohm unit, the CM loop breaks here in the loop bench"))
 add(mos("pfet_01v8_lvt", "M17", "ncm", "cmg", "ct", "ct", 40, 0.5, 4, "sense side, gm/Id 12"))
-add(mos("nfet_01v8_lvt", "M20", "cd", "ncm", "vss", "vss", 16, 0.5, 2, "low-VGS diode"))
-add(mos("nfet_01v8_lvt", "M5", "ncm", "ct", "cd", "vss", 16, 0.5, 2, "cascode from ct gives M20 the drain voltage of M6"))
-add(mos("nfet_01v8_lvt", "M10", "an", "ncm", "vss", "vss", 8, 0.5, 1, "half of M20, sinks from the gain node"))
-add(mos("nfet_01v8_lvt", "M11", "ap", "ncm", "vss", "vss", 8, 0.5, 1, "half of M20"))
+add(mos("nfet_01v8_lvt", "M20", "cd", "ncm", "vss", "vss", 16, 0.5, 4, "low-VGS diode"))
+add(mos("nfet_01v8_lvt", "M5", "ncm", "ct", "cd", "vss", 16, 0.5, 4, "cascode from ct gives M20 the drain voltage of M6"))
+add(mos("nfet_01v8_lvt", "M10", "an", "ncm", "vss", "vss", 8, 0.5, 2, "half of M20, sinks from the gain node"))
+add(mos("nfet_01v8_lvt", "M11", "ap", "ncm", "vss", "vss", 8, 0.5, 2, "half of M20"))
 add(mos("nfet_01v8", "M21", "ncm", "pd", "vss", "vss", 0.42, 0.15, 1, "power-down pull-down"))
 add(mos("pfet_01v8_lvt", "M18", "ap", "vcm", "ct", "ct", 20, 0.5, 2, "reference side, half into each gain node"))
 add(mos("pfet_01v8_lvt", "M19", "an", "vcm", "ct", "ct", 20, 0.5, 2, "reference side"))
