@@ -50,16 +50,14 @@ let op_vout_cm_v = (v(outp) + v(outn)) / 2
 let op_vin_cm_v = (v(inp) + v(inn)) / 2
 * the T-networks tie each input to the opposite output at DC, so this is the input offset
 let op_vos_mv = (v(outp) - v(outn)) * 1000
-* margin is |vds| - |vdsat| on every device of the signal path, the CMFB and the output reference sink
+* margin is |vds| - |vdsat| on every device of the signal path, the CMFB, its slow path and the output reference sink
 let margin_m1 = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_m2 = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_m3 = abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_m6 = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_m7 = abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_m8 = abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_m9 = abs(@m.xdut.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_m10 = abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_m11 = abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m10 = abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_m11 = abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_m12 = abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_m13 = abs(@m.xdut.xm13.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm13.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_m14 = abs(@m.xdut.xm14.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm14.msky130_fd_pr__pfet_01v8[vdsat])
@@ -68,32 +66,38 @@ let margin_m16 = abs(@m.xdut.xm16.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xd
 let margin_m17 = abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_m18 = abs(@m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_m19 = abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm19.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_m20 = abs(@m.xdut.xm20.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm20.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m20 = abs(@m.xdut.xm20.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm20.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_m5 = abs(@m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_m6 = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_m7 = abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_mb9 = abs(@m.xdut.xmb9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmb9.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mb21 = abs(@m.xdut.xmb21.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmb21.msky130_fd_pr__nfet_01v8[vdsat])
 let op_tail_headroom_v = margin_m1
-let margins = vector(19)
+let margins = vector(21)
 let margins[0] = margin_m1
 let margins[1] = margin_m2
 let margins[2] = margin_m3
-let margins[3] = margin_m6
-let margins[4] = margin_m7
-let margins[5] = margin_m8
-let margins[6] = margin_m9
-let margins[7] = margin_m10
-let margins[8] = margin_m11
-let margins[9] = margin_m12
-let margins[10] = margin_m13
-let margins[11] = margin_m14
-let margins[12] = margin_m15
-let margins[13] = margin_m16
-let margins[14] = margin_m17
-let margins[15] = margin_m18
-let margins[16] = margin_m19
-let margins[17] = margin_m20
-let margins[18] = margin_mb9
+let margins[3] = margin_m8
+let margins[4] = margin_m9
+let margins[5] = margin_m10
+let margins[6] = margin_m11
+let margins[7] = margin_m12
+let margins[8] = margin_m13
+let margins[9] = margin_m14
+let margins[10] = margin_m15
+let margins[11] = margin_m16
+let margins[12] = margin_m17
+let margins[13] = margin_m18
+let margins[14] = margin_m19
+let margins[15] = margin_m20
+let margins[16] = margin_m5
+let margins[17] = margin_m6
+let margins[18] = margin_m7
+let margins[19] = margin_mb9
+let margins[20] = margin_mb21
 let op_min_margin_v = vecmin(margins)
 let op_iout_ma = abs(@m.xdut.xm14.msky130_fd_pr__pfet_01v8[id]) * 1000
-print margin_m1 margin_m2 margin_m3 margin_m6 margin_m7 margin_m8 margin_m9 margin_m10 margin_m11 margin_m12 margin_m13 margin_m14 margin_m15 margin_m16 margin_m17 margin_m18 margin_m19 margin_m20 margin_mb9
+print margin_m1 margin_m2 margin_m3 margin_m8 margin_m9 margin_m10 margin_m11 margin_m12 margin_m13 margin_m14 margin_m15 margin_m16 margin_m17 margin_m18 margin_m19 margin_m20 margin_m5 margin_m6 margin_m7 margin_mb9 margin_mb21
 print op_vout_cm_v op_vin_cm_v op_tail_headroom_v op_min_margin_v op_vos_mv op_iout_ma
 .endc
 .end
