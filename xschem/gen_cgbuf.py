@@ -20,14 +20,14 @@ def ratio_length(base, k):
 
 TAIL_L = 1.6                            # 0.9 kohm, 0.27 V at 0.3 mA
 REF_L = ratio_length(TAIL_L, 15)        # 13.5 kohm, 0.27 V at 20 uA
-CMFB_TAIL_L = 5.0                       # 2 kohm, 0.09 V at 40 uA
+CMFB_TAIL_L = ratio_length(5.0, 2)      # 4 kohm, 0.08 V at 20 uA
 LOAD_L = 1.6                            # 0.9 kohm, 0.23 V at 0.26 mA
-DAMP_W, DAMP_L = 24, 0.8                # about 28 ohm
+DAMP_W, DAMP_L = 6, 0.8                 # about 105 ohm
 
 # CAPACITORS
 MIM_AREA_FF = 2.0
 MIM_EDGE_FF = 0.19
-CIN_PF = 20.0
+CIN_PF = 5.0
 CIN_SIDE = 30.0
 
 FET_AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
@@ -99,24 +99,24 @@ def half(sheet, x0, side):
     s.text(x0, -620, f"HALF {side.upper()}", 0.3)
     s.fet(x0, -400, f"M1{side}", "nfet_01v8_lvt", out, gate, inp, inp, 120, 0.15, 24,
           "common gate 0.3 mA, weak inversion, lvt in a deep n-well p-well tied to source: no body effect, g1 near 1.3 V")
-    s.fet(x0 + 300, -400, f"M3{side}", "nfet_01v8_lvt", gate, inp, "vss", "vss", 80, 0.2, 16,
-          "booster 0.1 mA, weak inversion for a low input node, L 0.2 sets gain 20")
-    s.fet(x0 + 300, -550, f"M6{side}", "pfet_01v8_lvt", gate, "pc", "vdd", "vdd", 40, 0.5, 10,
-          "booster load 0.1 mA, L 0.5 with M3 sets gain 20, saturated down to 0.3 V")
+    s.fet(x0 + 300, -400, f"M3{side}", "nfet_01v8_lvt", gate, inp, "vss", "vss", 160, 0.2, 32,
+          "booster 0.12 mA, wide for gm/Id near weak inversion, its noise times the input admittance reaches the output")
+    s.fet(x0 + 300, -550, f"M6{side}", "pfet_01v8_lvt", gate, "pc", "vdd", "vdd", 48, 0.5, 12,
+          "booster load 0.12 mA, 12 times Mpc, L 0.5 with M3 sets gain 20, saturated down to 0.3 V")
     s.fet(x0, -250, f"M2{side}", "nfet_01v8_lvt", inp, "ibn", tail, "vss", 60, 1, 15,
           "tail 0.3 mA, 15 fingers of the reference")
     s.resistor(x0, -130, f"R2{side}", tail, "vss", "vss", UNIT_W, TAIL_L,
                "tail degeneration 0.27 V cuts thermal and flicker noise")
-    s.fet(x0, -800, f"M5{side}", "pfet_01v8_lvt", out, "pb", load, "vdd", 520, 2, 65,
+    s.fet(x0, -800, f"M5{side}", "pfet_01v8_lvt", out, "pb", load, "vdd", 520, 2, 52,
           "fixed load 0.26 mA, 13 times the reference, L 2 and wide for ro near 0.35 V")
     s.resistor(x0, -920, f"R5{side}", "vdd", load, "vss", UNIT_W, LOAD_L,
                "load degeneration 0.23 V, noise against headroom at X")
-    s.fet(x0 + 300, -800, f"M8{side}", "pfet_01v8_lvt", out, "cmc", "vdd", "vdd", 12, 1.5, 3,
-          "CM-controlled load 40 uA, twice Mdb, gate area kept small for the CM loop pole")
+    s.fet(x0 + 300, -800, f"M8{side}", "pfet_01v8_lvt", out, "cmc", "vdd", "vdd", 12, 1.5, 4,
+          "CM-controlled load 40 uA, four times Mdb, narrow for low gm and a small gate")
     cin_side, cin_count = mim_plan(CIN_PF)
     s.resistor(x0 + 600, -400, f"Rd{side}", inp, damp, "vss", DAMP_W, DAMP_L,
-               "damping for boost-loop phase margin")
-    s.mim(x0 + 600, -250, f"Cin{side}", damp, "vss", cin_side, cin_count, "20 pF input capacitor")
+               "damping for boost-loop phase margin, zero near 300 MHz")
+    s.mim(x0 + 600, -250, f"Cin{side}", damp, "vss", cin_side, cin_count, "5 pF input capacitor, small because the booster noise flows through it")
     s.wire(x0 + 800, -400, f"Cw{1 if side == 'p' else 5}", inp, 20)
     s.wire(x0 + 900, -400, f"Cw{2 if side == 'p' else 6}", gate, 5)
     s.wire(x0 + 1000, -400, f"Cw{3 if side == 'p' else 7}", out, 20)
@@ -128,20 +128,20 @@ def bias(sheet, x0):
     s.text(x0, -620, "BIAS AND CMFB", 0.3)
     s.fet(x0, -250, "Mb", "nfet_01v8_lvt", "ibn", "ibn", "rb", "vss", 4, 1, 1, "reference diode, 20 uA from the bias cell")
     s.resistor(x0, -130, "Rb", "rb", "vss", "vss", UNIT_W, REF_L, "15 tails of degeneration")
-    s.fet(x0 + 250, -250, "Mr1", "nfet_01v8_lvt", "pb", "ibn", "r1", "vss", 4, 1, 1, "20 uA for the load reference")
-    s.resistor(x0 + 250, -130, "Rr1", "r1", "vss", "vss", UNIT_W, REF_L, "as Rb")
-    s.fet(x0 + 250, -800, "Mpr", "pfet_01v8_lvt", "pb", "pb", "pr", "vdd", 40, 2, 5, "load reference diode")
-    s.resistor(x0 + 250, -920, "Rpr", "vdd", "pr", "vss", UNIT_W, ratio_length(LOAD_L, 13), "13 loads of degeneration")
-    s.fet(x0 + 500, -250, "Mr2", "nfet_01v8_lvt", "pc", "ibn", "r2", "vss", 4, 1, 1, "20 uA for the booster reference")
-    s.resistor(x0 + 500, -130, "Rr2", "r2", "vss", "vss", UNIT_W, REF_L, "as Rb")
-    s.fet(x0 + 500, -800, "Mpc", "pfet_01v8_lvt", "pc", "pc", "vdd", "vdd", 8, 0.5, 2, "booster reference diode, no degeneration for headroom")
-    s.fet(x0 + 750, -250, "M9", "nfet_01v8_lvt", "ct", "ibn", "r9", "vss", 2.4, 1, 1,
-          "CMFB tail 40 uA, light degeneration for headroom, width set by simulation")
-    s.resistor(x0 + 750, -130, "R9", "r9", "vss", "vss", UNIT_W, CMFB_TAIL_L, "0.09 V, no room for more at ss_cold")
+    s.fet(x0 + 250, -250, "Mr1", "nfet_01v8_lvt", "pb", "ibn", "r1", "vss", 2, 1, 1, "10 uA for the load reference")
+    s.resistor(x0 + 250, -130, "Rr1", "r1", "vss", "vss", UNIT_W, ratio_length(REF_L, 2), "half the width of Mb, twice Rb")
+    s.fet(x0 + 250, -800, "Mpr", "pfet_01v8_lvt", "pb", "pb", "pr", "vdd", 20, 2, 2, "load reference diode, 10 um fingers as M5")
+    s.resistor(x0 + 250, -920, "Rpr", "vdd", "pr", "vss", UNIT_W, ratio_length(LOAD_L, 26), "26 loads of degeneration")
+    s.fet(x0 + 500, -250, "Mr2", "nfet_01v8_lvt", "pc", "ibn", "r2", "vss", 2, 1, 1, "10 uA for the booster reference")
+    s.resistor(x0 + 500, -130, "Rr2", "r2", "vss", "vss", UNIT_W, ratio_length(REF_L, 2), "as Rr1")
+    s.fet(x0 + 500, -800, "Mpc", "pfet_01v8_lvt", "pc", "pc", "vdd", "vdd", 4, 0.5, 1, "booster reference diode, no degeneration for headroom")
+    s.fet(x0 + 750, -250, "M9", "nfet_01v8_lvt", "ct", "ibn", "r9", "vss", 1.2, 1, 1,
+          "CMFB tail 20 uA, light degeneration for headroom, width set by simulation")
+    s.resistor(x0 + 750, -130, "R9", "r9", "vss", "vss", UNIT_W, CMFB_TAIL_L, "0.08 V, no room for more at ss_cold")
     s.fet(x0 + 700, -400, "M7a", "nfet_01v8_lvt", "cmd", "cms", "ct", "vss", 40, 0.5, 8, "CMFB pair, weak inversion for headroom")
     s.fet(x0 + 950, -400, "M7b", "nfet_01v8_lvt", "cmc", "vcmb", "ct", "vss", 40, 0.5, 8, "CMFB pair, reference side")
-    s.fet(x0 + 700, -800, "Mda", "pfet_01v8_lvt", "cmd", "cmd", "vdd", "vdd", 6, 1.5, 1, "dummy diode for balance")
-    s.fet(x0 + 950, -800, "Mdb", "pfet_01v8_lvt", "cmc", "cmc", "vdd", "vdd", 6, 1.5, 1, "master of the controlled loads")
+    s.fet(x0 + 700, -800, "Mda", "pfet_01v8_lvt", "cmd", "cmd", "vdd", "vdd", 3, 1.5, 1, "dummy diode for balance")
+    s.fet(x0 + 950, -800, "Mdb", "pfet_01v8_lvt", "cmc", "cmc", "vdd", "vdd", 3, 1.5, 1, "master of the controlled loads")
     s.wire(x0 + 1200, -400, "Cw9", "ibn", 20)
     s.wire(x0 + 1300, -400, "Cw10", "pb", 15)
     s.wire(x0 + 1400, -400, "Cw11", "pc", 10)
