@@ -21,7 +21,7 @@ def ratio_length(base, k):
 TAIL_L = 1.6                            # 0.9 kohm, 0.27 V at 0.3 mA
 REF_L = ratio_length(TAIL_L, 15)        # 13.5 kohm, 0.27 V at 20 uA
 CMFB_TAIL_L = ratio_length(5.0, 2)      # 4 kohm, 0.08 V at 20 uA
-LOAD_L = 2.3                            # 1.13 kohm, 0.29 V at 0.26 mA
+LOAD_L = 1.6                            # 0.9 kohm, 0.23 V at 0.26 mA
 DAMP_W, DAMP_L = 6, 0.8                 # about 105 ohm
 
 # CAPACITORS
@@ -107,10 +107,10 @@ def half(sheet, x0, side):
           "tail 0.3 mA, 15 fingers of the reference")
     s.resistor(x0, -130, f"R2{side}", tail, "vss", "vss", UNIT_W, TAIL_L,
                "tail degeneration 0.27 V cuts thermal and flicker noise")
-    s.fet(x0, -800, f"M5{side}", "pfet_01v8_lvt", out, "pb", load, "vdd", 520, 1, 52,
-          "fixed load 0.26 mA, 26 times Mpr, L 1 to keep saturation at ff_hot under more degeneration")
+    s.fet(x0, -800, f"M5{side}", "pfet_01v8_lvt", out, "pb", load, "vdd", 520, 2, 52,
+          "fixed load 0.26 mA, 13 times the reference, L 2 and wide for ro near 0.35 V")
     s.resistor(x0, -920, f"R5{side}", "vdd", load, "vss", UNIT_W, LOAD_L,
-               "load degeneration 0.29 V, noise against headroom at X")
+               "load degeneration 0.23 V, noise against headroom at X")
     s.fet(x0 + 300, -800, f"M8{side}", "pfet_01v8_lvt", out, "cmc", "vdd", "vdd", 12, 1.5, 4,
           "CM-controlled load 40 uA, four times Mdb, narrow for low gm and a small gate")
     cin_side, cin_count = mim_plan(CIN_PF)
@@ -130,7 +130,7 @@ def bias(sheet, x0):
     s.resistor(x0, -130, "Rb", "rb", "vss", "vss", UNIT_W, REF_L, "15 tails of degeneration")
     s.fet(x0 + 250, -250, "Mr1", "nfet_01v8_lvt", "pb", "ibn", "r1", "vss", 2, 1, 1, "10 uA for the load reference")
     s.resistor(x0 + 250, -130, "Rr1", "r1", "vss", "vss", UNIT_W, ratio_length(REF_L, 2), "half the width of Mb, twice Rb")
-    s.fet(x0 + 250, -800, "Mpr", "pfet_01v8_lvt", "pb", "pb", "pr", "vdd", 20, 1, 2, "load reference diode, 10 um fingers as M5")
+    s.fet(x0 + 250, -800, "Mpr", "pfet_01v8_lvt", "pb", "pb", "pr", "vdd", 20, 2, 2, "load reference diode, 10 um fingers as M5")
     s.resistor(x0 + 250, -920, "Rpr", "vdd", "pr", "vss", UNIT_W, ratio_length(LOAD_L, 26), "26 loads of degeneration")
     s.fet(x0 + 500, -250, "Mr2", "nfet_01v8_lvt", "pc", "ibn", "r2", "vss", 2, 1, 1, "10 uA for the booster reference")
     s.resistor(x0 + 500, -130, "Rr2", "r2", "vss", "vss", UNIT_W, ratio_length(REF_L, 2), "as Rr1")
