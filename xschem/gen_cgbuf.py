@@ -100,7 +100,7 @@ def half(sheet, x0, side):
     s.fet(x0, -400, f"M1{side}", "nfet_01v8_lvt", out, gate, inp, inp, 120, 0.15, 24,
           "common gate 0.3 mA, weak inversion, lvt in a deep n-well p-well tied to source: no body effect, g1 near 1.3 V")
     s.fet(x0 + 300, -400, f"M3{side}", "nfet_01v8_lvt", gate, inp, "vss", "vss", 160, 0.2, 32,
-          "booster 0.12 mA, wide for gm/Id near weak inversion, its noise times the input admittance reaches the output")
+          "booster 0.12 mA, wide for gm/Id near weak inversion, L 0.2 with M6 sets gain 20")
     s.fet(x0 + 300, -550, f"M6{side}", "pfet_01v8_lvt", gate, "pc", "vdd", "vdd", 48, 0.5, 12,
           "booster load 0.12 mA, 12 times Mpc, L 0.5 with M3 sets gain 20, saturated down to 0.3 V")
     s.fet(x0, -250, f"M2{side}", "nfet_01v8_lvt", inp, "ibn", tail, "vss", 60, 1, 15,
@@ -108,7 +108,7 @@ def half(sheet, x0, side):
     s.resistor(x0, -130, f"R2{side}", tail, "vss", "vss", UNIT_W, TAIL_L,
                "tail degeneration 0.27 V cuts thermal and flicker noise")
     s.fet(x0, -800, f"M5{side}", "pfet_01v8_lvt", out, "pb", load, "vdd", 520, 2, 52,
-          "fixed load 0.26 mA, 13 times the reference, L 2 and wide for ro near 0.35 V")
+          "fixed load 0.26 mA, 26 times Mpr, L 2 and wide for ro near 0.35 V")
     s.resistor(x0, -920, f"R5{side}", "vdd", load, "vss", UNIT_W, LOAD_L,
                "load degeneration 0.23 V, noise against headroom at X")
     s.fet(x0 + 300, -800, f"M8{side}", "pfet_01v8_lvt", out, "cmc", "vdd", "vdd", 12, 1.5, 4,
