@@ -130,3 +130,30 @@ It still holds, and the OTA is sized against this spread.
 The T-network feeds the output common mode back to the input pair. With the outputs at vdd
 the pair turns off and nothing pulls the gain nodes up, which is a second stable state. A
 skewed inverter on the CM sense node with PMOS pull-ups breaks it.
+
+## Bank switches too slow at low supply
+
+With nfet_01v8 switches and only vdd on their gates, the C1 and Cf switches had their sources
+at 0.5 to 0.7 V against thresholds near 0.9 V, and Ron C reached 0.47 ns at ss_cold (2.1 ns
+for Cf at vcmo + 0.2 V) against 0.2 ns. Every switch is now nfet_01v8_lvt, 2.5, 4, 16 and 4 um
+a unit for C1, C2, Cf and the replica, and the bank bench reads 0.176 ns at worst. The worst
+corner for these switches is ss_hot, not ss_cold, because mobility falls hot. The first lvt
+sizing, chosen at ss_cold, read 0.21 ns there.
+
+## Wide Cf switches loaded the OTA output
+
+The gate capacitance of the wider Cf switches sat on the OTA outputs while the code line
+held the gates, and the filter's differential loop fell from 47.4 to 43.5 degrees at tt.
+Each gate is now fed from its code line through 50 kohm of res_high_po, so above a few MHz
+the gate follows the channel. Values from 3 to 200 kohm were tried; lower values cost
+rejection and 200 kohm cost phase margin.
+
+## Buffer noise through its input capacitor
+
+The boosters' voltage noise reaches the signal through the admittance of the input node,
+and with 20 pF of Cin the boosters were 7.4% of the noise power each at ss_hot. Cin is now
+5 pF with a 105 ohm damper, and the booster carries 0.12 mA at a wider M3, paid for by
+leaner references and CMFB. Below about 2.5 MHz the booster's noise is referred through the
+mixer's 2 kohm, so only booster current lowers it further. A load of L 1 under more
+degeneration, degeneration of M8 and degeneration of M6 each cost zt, saturation at ff_hot
+or booster headroom at ss_cold, and were taken out.
