@@ -31,11 +31,15 @@ class Loop:
     instance_drives: bool = True  # the moved pins drive the loop; else they are its load
 
 
+DRIVERS = ("every transistor with a drain or source on the net",)
+
 LOOPS = [
     Loop("ota_dm_pm_deg", "potis_zx", "xcore.xch.xzx", ("xamp",), ("aop", "aon"), (1, -1)),
-    # The OTA senses its own output common mode, so its CM loop is broken inside the cell,
-    # at the gate of the CMFB pair's sense device.
-    Loop("ota_cm_pm_deg", "potis_ota", "xcore.xch.xzx.xamp", ("XM17",), ("cmg",), (1,), instance_drives=False),
+    # The OTA's output common mode closes two loops, one through its own CMFB and one through
+    # the T-network and the input pair, so the CM loop is broken at the output devices' drains,
+    # which both pass through. The devices are found by type, so the break holds on the
+    # extracted cell too.
+    Loop("ota_cm_pm_deg", "potis_ota", "xcore.xch.xzx.xamp", DRIVERS, ("outp", "outn"), (1, 1)),
     # The replica's outputs are its ports, so its loop is broken at the OTA inputs.
     Loop("rep_pm_deg", "potis_replica", "xcore.xrep", ("xamp",), ("aip", "ain"), (1, -1), integrating=True, instance_drives=False),
     Loop("boost_pm_deg", "potis_cgbuf", "xcore.xch.xbuf", ("XM1p",), ("g1p",), (1,), instance_drives=False),
@@ -68,6 +72,25 @@ def rewire(text, cell, instance, net, new):
     return text[:start] + body + text[stop:]
 
 
+def rewire_drivers(text, cell, net, new):
+    """Move every drain or source pin on net of the transistors in subcircuit cell to new."""
+    start, stop = subcircuit_span(text, cell)
+    lines = text[start:stop].split("\n")
+    moved = 0
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith(("x", "m")) or "fet" not in words[5].lower():
+            continue
+        for index in (1, 3):
+            if words[index].lower() == net.lower():
+                words[index] = new
+                moved += 1
+        lines[number] = " ".join(words)
+    if not moved:
+        raise SimulationError(f"no transistor in {cell} has a drain or source on {net}")
+    return text[:start] + "\n".join(lines) + text[stop:]
+
+
 def add_lines(text, cell, lines):
     start, stop = subcircuit_span(text, cell)
     end = text.rindex("\n", start, stop) + 1
@@ -81,10 +104,15 @@ def broken_circuit(corner, loop):
     probes = []
     for number, (net, sign) in enumerate(zip(loop.nets, loop.signs)):
         moved = f"{net}_moved"
-        for instance in loop.instances:
+        if loop.instances == DRIVERS:
+            text = rewire_drivers(text, loop.cell, net, moved)
+        for instance in () if loop.instances == DRIVERS else loop.instances:
             text = rewire(text, loop.cell, instance, net, moved)
         driven, forward = (moved, net) if loop.instance_drives else (net, moved)
         probes += [f"vtian{number} {forward} {driven} dc 0 ac {{{sign}*vinj}}", f"itian{number} 0 {driven} dc 0 ac {{{sign}*iinj}}"]
+        # A port of the cell has no node of its own name inside it, so both sides are read
+        # through zero-volt taps on inner nodes.
+        probes += [f"vtapd{number} {driven} tapd{number} 0", f"vtapf{number} {forward} tapf{number} 0"]
     if loop.integrating:
         # Only the bench closes the integrator at DC, through 1 Mohm, far below the loop's crossing,
         # so that the operating point exists.
@@ -94,9 +122,8 @@ def broken_circuit(corner, loop):
 
 def body(corner, loop):
     control = [".control", "set num_threads=1", "ac dec 20 1 10g"]
-    for number, net in enumerate(loop.nets):
-        driven, forward = (f"{net}_moved", net) if loop.instance_drives else (net, f"{net}_moved")
-        control += [f"let vd{number} = v({loop.path}.{driven})", f"let vf{number} = v({loop.path}.{forward})"]
+    for number in range(len(loop.nets)):
+        control += [f"let vd{number} = v({loop.path}.tapd{number})", f"let vf{number} = v({loop.path}.tapf{number})"]
     control += ["alterparam vinj=0", "alterparam iinj=1", "reset", "ac dec 20 1 10g"]
     for number in range(len(loop.nets)):
         # ngspice gives the current into the source's positive node, the forward side.

@@ -165,6 +165,12 @@ def phase_margin(freq, gain):
     # The loop's low-frequency phase is taken as zero, whatever its wrap.
     phase = phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     crossing = phase[index] + share * (phase[index + 1] - phase[index])
+    # A magnitude that falls while the phase rises above its low-frequency value is no
+    # minimum-phase loop: the return ratio has a right-half-plane pole, and its margin is
+    # not defined at this break.
+    if not -2 * np.pi < crossing <= 0:
+        raise MeasureError(f"the phase at the unity crossing is {np.degrees(crossing):.1f} degrees, "
+                           "outside a stable return ratio's range")
     return float(180 + np.degrees(crossing))
 
 

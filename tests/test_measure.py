@@ -165,6 +165,14 @@ def test_phase_margin_fails_without_a_crossing():
         measure.phase_margin(freq, np.full(freq.size, 0.5 + 0j))
 
 
+def test_phase_margin_fails_on_a_right_half_plane_pole():
+    # 1000 / (1 - s/p) falls in magnitude while its phase rises towards +90 degrees.
+    freq = np.logspace(0, 9, 2001)
+    gain = 1000 / (1 - 1j * freq / 1e3)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, gain)
+
+
 def test_code_reads_most_significant_line_first():
     time = np.array([0.0, 1.0])
     high, low = np.full(2, 1.8), np.zeros(2)
