@@ -53,7 +53,7 @@ sim: all
 # Run once outside CI. Every bench's first line is collected in build/crossings/summary.txt,
 # misses and failed runs included.
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
-CROSSING_BENCHES := filter zin loops startup bias
+CROSSING_BENCHES := filter zin loops startup bias bank ota_cm
 
 crossings: all
 	mkdir -p build/crossings
