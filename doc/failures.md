@@ -129,7 +129,9 @@ It still holds, and the OTA is sized against this spread.
 
 The T-network feeds the output common mode back to the input pair. With the outputs at vdd
 the pair turns off and nothing pulls the gain nodes up, which is a second stable state. A
-skewed inverter on the CM sense node with PMOS pull-ups breaks it.
+skewed inverter on the CM sense node with PMOS pull-ups broke it in the first OTA. The CMFB
+of the next note holds the whole load current, so no start stays at a rail, and the catch
+was taken out (the ota_cm bench starts the outputs at both rails).
 
 ## Bank switches too slow at low supply
 
@@ -157,3 +159,52 @@ leaner references and CMFB. Below about 2.5 MHz the booster's noise is referred 
 mixer's 2 kohm, so only booster current lowers it further. A load of L 1 under more
 degeneration, degeneration of M8 and degeneration of M6 each cost zt, saturation at ff_hot
 or booster headroom at ss_cold, and were taken out.
+
+## OTA common mode lost hot at low supply
+
+At ff, 85 C, 1.62 V the OTA's outputs ended at 32 mV from any start. The CMFB sense device
+drained into a standard-Vt diode, and as the lvt threshold fell hot its VDS went to 0.02 V,
+so the loop had about 20 uA of authority over 0.3 mA loads. The sense device now drains into
+a low-VGS lvt diode with cascodes from the CMFB pair's common source, so every mirror of the
+loop sees the same drain voltage. A slow path (a pole near 0.2 MHz) supplies the whole current
+of a degenerated load unit that the first-stage loads mirror, which gives the loop 40 to 57 dB
+of DC gain and the whole load current as its range, and the fast path into the gain nodes sets
+the crossing. The ota_cm bench reads under 11 mV of error at every corner and crossing.
+
+## CMFB slow path peaking and sign
+
+With the slow path's RC at 2 MHz beside the load node's pole, the CM closed loop peaked 4 dB
+near 14 MHz; the RC now sits at 0.2 MHz. A first slow path sank current from the load
+reference and latched the outputs low; it now sources through a PMOS mirror. Unequal drain
+voltages and half-width fingers in the mirrors gave 13 to 21 mV of CM error, mended with the
+cascodes and 4 um fingers throughout.
+
+## Replica banks pulled vcmo at each code change
+
+The replica's banks were precharged with their bottom plates on vcmo, and each code change in
+reset dumped bank charge into that high-impedance reference. vcmo fell by 100 mV and every OTA
+followed, which was the replica's drift in reset. The bottom plates now stay on the OTA inputs
+in reset, which also auto-zeroes the offset; vcmo stays within 0.553 to 0.555 V through a tt
+calibration.
+
+## OTA CM margin read across a right-half-plane pole
+
+With the new CMFB the loops bench, which broke the CM loop at the CMFB sense gate, read 414
+to 434 degrees. The output common mode also closes a loop through the T-network and the input
+pair, which stayed closed at that break, and the return ratio there had a right-half-plane
+pole. The CM loop is now broken at the output devices' drains, which every CM path passes, and
+the margin measure fails on a phase outside (-360, 0] degrees at the crossing.
+
+## Rejection at ss_hot, three more attempts
+
+After the constant-gm bias and the new CMFB, rejection at ss_hot is 37.6 dB. GBW over w0 falls
+as 1/(Rs Cc) at high passives, while the differential margin is tightest at low passives.
+
+| attempt | change | rej50 at ss_hot | cost |
+|---|---|---|---|
+| 4 | Miller capacitor 8 x 8 um (about 0.135 pF) | 37.86 dB | DM margin 40.6 degrees |
+| 5 | output stage current +21% | 38.2 dB | about 1.2 mW more for I and Q, over the power limit |
+| 6 | cascode (indirect) compensation at equal Cc | 38.7 dB | DM margin 24 to 28 degrees, loads out of saturation at ff_hot |
+
+Meeting 38 dB needs about 25% more output current (near 0.9 mW for I and Q, which the 12 mW
+budget does not hold) or a compensation scheme with more headroom. The row stays unmet.
