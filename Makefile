@@ -7,9 +7,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all kit netlists schematics rtl sim test unit signoff pending crossings noise-shares clean
+.PHONY: all kit netlists schematics rtl layout layout-png sim test unit signoff pending crossings noise-shares clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # KIT
 kit:
@@ -30,6 +30,21 @@ build/xschem/%.spice: xschem/%.sch | kit build/xschem/.home
 
 build/xschem/.home:
 	mkdir -p $@/.xschem
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/potis_ota.gds
+
+build/layout/potis_ota.gds: layout/potis_ota.tcl | kit
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/potis_ota.tcl </dev/null >build/layout/potis_ota.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for potis_ota, see build/layout/potis_ota.log"; exit 1; }
+
+layout-png: build/layout/potis_ota.gds
+	$(PYTHON_EXE) layout/png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/potis_ota_layout.png
 
 # LOGIC
 rtl: build/rtl/cal_sar.vvp build/rtl/cal_sar_tb.vvp

@@ -30,10 +30,6 @@ def mim(name, top, bottom, w, l, why):
     return dict(sym="cap_mim_m3_1", name=name, pins=dict(c0=top, c1=bottom), attrs=dict(W=w, L=l, MF=1), why=why)
 
 
-def wire(name, net, ff):
-    return dict(sym="capa", name=name, pins=dict(p=net, m="vss"), attrs=dict(value=f"{ff}f"), why=None)
-
-
 # SIZES
 W_IN, L_IN, NF_IN = 240, 0.35, 24          # input pair, pfet_01v8_lvt
 W_NC, L_NC, NF_NC = 48, 0.3, 8             # load-side cascode
@@ -126,13 +122,6 @@ add(mos("pfet_01v8", "M28", "cq", "cms", "vdd", "vdd", 1, 0.5, 1, "strong side, 
 add(mos("nfet_01v8", "M29", "cq", "cms", "vss", "vss", 0.42, 2, 1, "weak side, under 1 uA at cms 0.55 V"))
 add(mos("pfet_01v8", "M26", "ap", "cq", "vdd", "vdd", 4, 0.15, 1, "outruns the 0.3 mA load"))
 add(mos("pfet_01v8", "M27", "an", "cq", "vdd", "vdd", 4, 0.15, 1, "catch"))
-
-# WIRE LOADS
-for k, (net, ff) in enumerate([("ap", 8), ("an", 8), ("kp", 5), ("kn", 5), ("tail", 10),
-                               ("outp", 20), ("outn", 20), ("hp", 10), ("hn", 10), ("zp", 3), ("zn", 3),
-                               ("cms", 5), ("cmg", 2), ("ncm", 3), ("pb", 10), ("nb", 10), ("vbo", 10), ("vbr", 5), ("vbd", 5), ("ct", 3)], 1):
-    add(wire(f"Cw{k}", net, ff))
-
 
 def fmt(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
