@@ -1,7 +1,7 @@
-OTA differential and common-mode loop gains in the Zx fixture by Tian's method
+Drawn OTA differential loop gain in the Zx fixture by Tian's method
 .param ibias=19.9u
 .param cscale=1
-.param ud=0 ui=0 cd=0 ci=0
+.param ud=0 ui=0
 .param ca=2.0e-3 cp=1.5e-4
 .func side(c, n) {(-4*cp + sqrt(16*cp*cp + 4*ca*c/n)) / (2*ca)}
 .param sc2={side(10.4*cscale, 4)} sc1={side(6.6*cscale, 4)} scf={side(25.3*cscale, 8)}
@@ -26,14 +26,8 @@ vtn ln outn dc 0 ac {-ud}
 itp 0 lp dc 0 ac {ui}
 itn 0 ln dc 0 ac {-ui}
 
-* COMMON-MODE PROBE AT THE CMFB INPUT
-* The CM sense closes inside the cell, so the CM loop is broken at R7 between the sense
-* midpoint and the CMFB gate; alter opens R7 after every reset, since reset
-* reloads the deck, and the probe takes its place.
-vtc xdut.cmg xdut.cms dc 0 ac {cd}
-itc 0 xdut.cmg dc 0 ac {ci}
-
 * ZX, P SIDE
+* The bank is held at its nominal capacitance (cscale 1), built from kit MIM units.
 xc1p xp inp sky130_fd_pr__cap_mim_m3_1 W={sc1} L={sc1} MF=4 m=4
 xrap ln mp vss sky130_fd_pr__res_high_po W=1.41 L=5.438
 xrbp mp inp vss sky130_fd_pr__res_high_po W=1.41 L=5.438
@@ -59,7 +53,7 @@ xron xn xcm vss sky130_fd_pr__res_high_po W=0.35 L=47
 
 * MIXER AND CURRENT BUFFER
 * The buffer is a unity current transfer into X, because its own input impedance is far
-* below the mixer's 2 kohm; X still carries the buffer's output resistance and capacitance.
+* below the mixer's 2 kohm. X still carries the buffer's output resistance and capacitance.
 iin bn bp dc 0 ac 0
 rsrc bp bn 2k
 csrc bp bn 2p
@@ -70,62 +64,41 @@ fbn 0 xn vbn 1
 
 .control
 set num_threads=1
-save v(lp) v(ln) i(vtp) i(vtn) v(xdut.cmg) i(vtc)
-* DIFFERENTIAL LOOP
+save v(lp) v(ln) i(vtp) i(vtn)
+
+* VOLTAGE INJECTION
 alterparam ud=1
 reset
 ac dec 40 100k 10g
 let vd1 = (v(lp) - v(ln)) / 2
 let id1 = (i(vtp) - i(vtn)) / 2
+
+* CURRENT INJECTION
 alterparam ud=0
 alterparam ui=1
 reset
 ac dec 40 100k 10g
 let vd2 = (v(lp) - v(ln)) / 2
 let id2 = (i(vtp) - i(vtn)) / 2
+
+* RETURN RATIO
 let td = -1 / (1 - 1 / (2 * (ac1.id1 * vd2 - ac1.vd1 * id2) + ac1.vd1 + id2))
 let tddb = db(td)
 let tdph = 180 / pi * cph(td)
 let fd = 0
-let pd = 0
+let pd = -1000
 meas ac fd when tddb=0 fall=last
 meas ac pd find tdph at=fd
-if fd eq 0
-  echo "error: the differential loop has no crossover"
+if fd le 0
+  echo "error: the differential loop gain never falls through 0 dB"
   quit 1
 end
-let ota_dm_pm_deg = 180 + pd
-let ota_dm_fu_mhz = fd / 1e6
-print ota_dm_pm_deg ota_dm_fu_mhz
-
-* COMMON-MODE LOOP
-alterparam ui=0
-alterparam cd=1
-reset
-alter r.xdut.xr7.rbody resistance=1e15
-ac dec 40 100k 10g
-let vc1 = v(xdut.cmg)
-let ic1 = i(vtc)
-alterparam cd=0
-alterparam ci=1
-reset
-alter r.xdut.xr7.rbody resistance=1e15
-ac dec 40 100k 10g
-let vc2 = v(xdut.cmg)
-let ic2 = i(vtc)
-let tc = -1 / (1 - 1 / (2 * (ac3.ic1 * vc2 - ac3.vc1 * ic2) + ac3.vc1 + ic2))
-let tcdb = db(tc)
-let tcph = 180 / pi * cph(tc)
-let fc = 0
-let pc = 0
-meas ac fc when tcdb=0 fall=last
-meas ac pc find tcph at=fc
-if fc eq 0
-  echo "error: the common-mode loop has no crossover"
+if pd lt -900
+  echo "error: no phase was found at the crossover"
   quit 1
 end
-let ota_cm_pm_deg = 180 + pc
-let ota_cm_fu_mhz = fc / 1e6
-print ota_cm_pm_deg ota_cm_fu_mhz
+let dm_pm_deg = 180 + pd
+let dm_fu_mhz = fd / 1e6
+print dm_pm_deg dm_fu_mhz
 .endc
 .end

@@ -58,8 +58,8 @@ set devices {
     {R1a   res_high_po   0.35  200  5  {vbo hp vss}}
     {R2a   res_high_po   0.35  200  5  {vbo hn vss}}
 
-    {R3    res_high_po   1.41  0.5  1  {ap zp vss}}
-    {R4    res_high_po   1.41  0.5  1  {an zn vss}}
+    {R3    res_high_po   1.41  0.5   1  {ap zp vss}}
+    {R4    res_high_po   1.41  0.5   1  {an zn vss}}
     {C3    cap_mim_m3_1  9     9    1  {zp outp}}
     {C4    cap_mim_m3_1  9     9    1  {zn outn}}
 
@@ -69,7 +69,7 @@ set devices {
     {C6    cap_mim_m3_1  8.7   8.7  1  {outn cms}}
     {M16a  pfet_01v8_lvt 32    1    2  {ct pb vdd vdd}}
     {M16b  pfet_01v8_lvt 32    1    2  {ct pb vdd vdd}}
-    {R7    res_high_po   1.41  0.5  1  {cms cmg vss}}
+    {R7    res_high_po   1.41  0.5   1  {cms cmg vss}}
     {M17   pfet_01v8_lvt 40    0.5  4  {ncm cmg ct ct}}
     {M18   pfet_01v8_lvt 20    0.5  2  {kp vcm ct ct}}
     {M19   pfet_01v8_lvt 20    0.5  2  {kn vcm ct ct}}
@@ -225,7 +225,7 @@ proc draw_mos {name type w l nf nets wide x y} {
 
     # source and drain strips to their bars
     set middle [expr {$y + $margin + $finger / 2}]
-    set height [expr {max($finger - 0.1, 0.26)}]
+    set height [expr {$finger - 0.1}]
     set drain_bar [expr {$y + $ring_y + 0.3}]
     set source_bar [expr {$y - 0.3 - $bar}]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -235,6 +235,8 @@ proc draw_mos {name type w l nf nets wide x y} {
         } else {
             rect metal2 [expr {$strip - 0.13}] [expr {$source_bar + $bar / 2}] [expr {$strip + 0.13}] [expr {$middle + $height / 2}]
         }
+        rect metal1 [expr {$strip - 0.13}] [expr {$middle - $height / 2 - 0.05}] [expr {$strip + 0.13}] [expr {$middle + $height / 2 + 0.05}]
+        rect metal2 [expr {$strip - 0.13}] [expr {$middle - $height / 2 - 0.05}] [expr {$strip + 0.13}] [expr {$middle + $height / 2 + 0.05}]
         rect via1 [expr {$strip - 0.13}] [expr {$middle - $height / 2}] [expr {$strip + 0.13}] [expr {$middle + $height / 2}]
     }
     set cut [expr {$bar - 0.2}]
@@ -259,6 +261,13 @@ proc draw_res {name w l nf nets x y} {
     box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_$kind $name l [ongrid $leg] nx $nf guard 1 full_metal 1
 
+    # At some lengths the generator leaves a 10 nm sliver of another poly type across the
+    # body, which Magic flags as a narrow resistor (P+ poly.1a), so the bodies are repainted.
+    for {set k 0} {$k < $nf} {incr k} {
+        set left [expr {$x + 0.565 + $k * $pitch}]
+        rect xhrpoly $left [expr {$y + 2.645}] [expr {$left + $w}] [expr {$y + 2.645 + $leg}]
+    }
+
     set low [expr {$y + 1.6475}]
     set high [expr {$y + $ring_y - 1.6475}]
     for {set k 0} {$k < $nf - 1} {incr k} {
@@ -273,8 +282,11 @@ proc draw_res {name w l nf nets x y} {
     set first_pad [expr {$x + 0.565 + $w / 2.0}]
     set last_pad [expr {$first_pad + ($nf - 1) * $pitch}]
     set last_y [expr {($nf % 2) ? $high : $low}]
-    stack $first_pad $low m1 0.4
-    stack $last_pad $last_y m1 0.4
+    foreach {pad_x pad_y} [list $first_pad $low $last_pad $last_y] {
+        square metal1 $pad_x $pad_y 0.6
+        square metal2 $pad_x $pad_y 0.6
+        square via1 $pad_x $pad_y 0.4
+    }
     rect metal2 $first_pad [expr {$low - 0.3}] [expr {$x + $first_x + 0.3}] [expr {$low + 0.3}]
     rect metal2 $last_pad [expr {$last_y - 0.3}] [expr {$x + $second_x + 0.3}] [expr {$last_y + 0.3}]
     stack [expr {$x + $first_x}] $low m2 0.4
