@@ -93,8 +93,8 @@ set devices {
 # each net has one metal4 track. Nets in more than one channel are joined by a metal3 spine
 # on the left.
 set rows {
-    {M24 M22 M8a M9a M8b M9b M8c M9c M23 M25 M29 M21 M20 M10 M11}
-    {MB13 MB14 MB18 MB5 MB7 MB9 M6a M7a M7b M6b M12a M13a M13b M12b}
+    {MB13 MB14 MB18 MB5 MB7 MB9 M8a M9a M8b M9b M8c M9c M29 M21 M20 M10 M11}
+    {M22 M24 M6a M7a M7b M6b M12a M13a M13b M12b M25 M23}
     {DP1 M2a M3a M3b M2b DP2 M19 M17 M18 M28 M26 M27 MB12}
     {M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f MB6 MB2 MB3 MB11 MB10 MB17}
     {M14a M15a M15b M14b R3 R4 R5 R7 R6 R8 R1a R2a}
@@ -224,20 +224,24 @@ proc draw_mos {name type w l nf nets wide x y} {
     stack [expr {$x + $gate_x}] $gate_y m1 0.4
 
     # source and drain strips to their bars
-    set middle [expr {$y + $margin + $finger / 2}]
-    set height [expr {$finger - 0.1}]
+    # Drain vias sit at the top of their strips and source vias at the bottom, so the two
+    # metal2 combs do not run side by side and add drain-source capacitance.
+    set length [expr {max(0.26, 0.4 * ($finger - 0.1))}]
     set drain_bar [expr {$y + $ring_y + 0.3}]
     set source_bar [expr {$y - 0.3 - $bar}]
     for {set k 0} {$k <= $nf} {incr k} {
         set strip [expr {$x + 0.57 + $k * $pitch}]
         if {$k % 2} {
-            rect metal2 [expr {$strip - 0.13}] [expr {$middle - $height / 2}] [expr {$strip + 0.13}] [expr {$drain_bar + $bar / 2}]
+            set top [expr {$y + $margin + $finger - 0.05}]
+            set bottom [expr {$top - $length}]
+            rect metal2 [expr {$strip - 0.13}] [expr {$bottom - 0.05}] [expr {$strip + 0.13}] [expr {$drain_bar + $bar / 2}]
         } else {
-            rect metal2 [expr {$strip - 0.13}] [expr {$source_bar + $bar / 2}] [expr {$strip + 0.13}] [expr {$middle + $height / 2}]
+            set bottom [expr {$y + $margin + 0.05}]
+            set top [expr {$bottom + $length}]
+            rect metal2 [expr {$strip - 0.13}] [expr {$source_bar + $bar / 2}] [expr {$strip + 0.13}] [expr {$top + 0.05}]
         }
-        rect metal1 [expr {$strip - 0.13}] [expr {$middle - $height / 2 - 0.05}] [expr {$strip + 0.13}] [expr {$middle + $height / 2 + 0.05}]
-        rect metal2 [expr {$strip - 0.13}] [expr {$middle - $height / 2 - 0.05}] [expr {$strip + 0.13}] [expr {$middle + $height / 2 + 0.05}]
-        rect via1 [expr {$strip - 0.13}] [expr {$middle - $height / 2}] [expr {$strip + 0.13}] [expr {$middle + $height / 2}]
+        rect metal1 [expr {$strip - 0.13}] [expr {$bottom - 0.05}] [expr {$strip + 0.13}] [expr {$top + 0.05}]
+        rect via1 [expr {$strip - 0.13}] $bottom [expr {$strip + 0.13}] $top
     }
     set cut [expr {$bar - 0.2}]
     rect metal2 [expr {$x + 0.57 + $pitch - 0.13}] $drain_bar [expr {$x + $drain_x + $bar / 2}] [expr {$drain_bar + $bar}]
@@ -329,6 +333,30 @@ proc draw {name x y} {
     }
 }
 
+# Signal nets alternate with supplies and bias lines in a channel, and the two halves of a
+# differential pair never share a track edge.
+proc track_order {nets} {
+    set signals {}
+    foreach net {ap outp zp hp kp inp sp an outn zn hn kn inn sn} {
+        if {$net in $nets} {
+            lappend signals $net
+        }
+    }
+    set quiet [lmap net $nets {expr {$net in $signals ? [continue] : $net}}]
+    set order {}
+    while {[llength $signals] || [llength $quiet]} {
+        if {[llength $signals]} {
+            lappend order [lindex $signals 0]
+            set signals [lrange $signals 1 end]
+        }
+        if {[llength $quiet]} {
+            lappend order [lindex $quiet 0]
+            set quiet [lrange $quiet 1 end]
+        }
+    }
+    return $order
+}
+
 # PLANNING
 set device [dict create]
 foreach entry $devices {
@@ -390,7 +418,7 @@ foreach row $rows {
 
     # CHANNEL
     set track_y [expr {$row_y + $row_top + 1.2}]
-    set row_nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+    set row_nets [track_order [lsort -unique [lmap pin $pins {lindex $pin 0}]]]
     foreach net $row_nets {
         set width [width_of $trunk_width $net 0.6]
         set centre [expr {$track_y + $width / 2}]
