@@ -333,21 +333,24 @@ proc draw {name x y} {
     }
 }
 
-# Signal nets alternate with supplies and bias lines in a channel, and the two halves of a
-# differential pair never share a track edge.
+# Signal nets alternate with supplies and bias lines in a channel. Where the quiet nets run
+# out, two signal tracks are set further apart.
+set signals {ap outp zp hp kp inp sp an outn zn hn kn inn sn}
+
 proc track_order {nets} {
-    set signals {}
-    foreach net {ap outp zp hp kp inp sp an outn zn hn kn inn sn} {
+    global signals
+    set found {}
+    foreach net $signals {
         if {$net in $nets} {
-            lappend signals $net
+            lappend found $net
         }
     }
-    set quiet [lmap net $nets {expr {$net in $signals ? [continue] : $net}}]
+    set quiet [lmap net $nets {expr {$net in $found ? [continue] : $net}}]
     set order {}
-    while {[llength $signals] || [llength $quiet]} {
-        if {[llength $signals]} {
-            lappend order [lindex $signals 0]
-            set signals [lrange $signals 1 end]
+    while {[llength $found] || [llength $quiet]} {
+        if {[llength $found]} {
+            lappend order [lindex $found 0]
+            set found [lrange $found 1 end]
         }
         if {[llength $quiet]} {
             lappend order [lindex $quiet 0]
@@ -381,9 +384,11 @@ foreach row $rows {
     incr index
 }
 
+# Signal nets take the spines nearest the rows, to keep their trunks short, with a quiet
+# spine between each two.
 set spine_x [dict create]
 set left -2.0
-foreach net [dict keys $net_rows] {
+foreach net [track_order [dict keys $net_rows]] {
     if {[llength [lsort -unique [dict get $net_rows $net]]] > 1} {
         set width [width_of $spine_width $net 0.6]
         dict set spine_x $net [expr {$left - $width / 2}]
@@ -419,8 +424,13 @@ foreach row $rows {
     # CHANNEL
     set track_y [expr {$row_y + $row_top + 1.2}]
     set row_nets [track_order [lsort -unique [lmap pin $pins {lindex $pin 0}]]]
+    set previous ""
     foreach net $row_nets {
         set width [width_of $trunk_width $net 0.6]
+        if {$net in $signals && $previous in $signals} {
+            set track_y [expr {$track_y + 1.6}]
+        }
+        set previous $net
         set centre [expr {$track_y + $width / 2}]
         set xs {}
         foreach pin $pins {
