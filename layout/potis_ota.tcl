@@ -55,8 +55,8 @@ set devices {
     {M14b  pfet_01v8     72    0.15 16 {outp hp vdd vdd} wide}
     {C1    cap_mim_m3_1  31    31   1  {hp ap}}
     {C2    cap_mim_m3_1  31    31   1  {hn an}}
-    {R1a   res_high_po   0.35  200  5  {vbo hp vss}}
-    {R2a   res_high_po   0.35  200  5  {vbo hn vss}}
+    {R1   res_high_po   0.35  200  25 {vbo hp vss}}
+    {R2   res_high_po   0.35  200  25 {vbo hn vss}}
 
     {R3    res_high_po   1.41  0.5   1  {ap zp vss}}
     {R4    res_high_po   1.41  0.5   1  {an zn vss}}
@@ -94,11 +94,11 @@ set devices {
 # on the left.
 set rows {
     {MB13 MB14 MB18 MB5 MB7 MB9 M8a M9a M8b M9b M8c M9c M29 M21 M20 M10 M11}
-    {M22 M24 M6a M7a M7b M6b M12a M13a M13b M12b M25 M23}
+    {M24 M6a M7a M7b M6b M25}
+    {M22 M12a M13a M13b M12b M23 R3 R4 C3 C4}
+    {M14a M15a M15b M14b R5 R6 C5 C6 C1 C2 R1 R2 R7}
     {DP1 M2a M3a M3b M2b DP2 M19 M17 M18 M28 M26 M27 MB12}
-    {M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f MB6 MB2 MB3 MB11 MB10 MB17}
-    {M14a M15a M15b M14b R3 R4 R5 R7 R6 R8 R1a R2a}
-    {C3 C5 C1 C2 C6 C4 C7}
+    {M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f MB6 MB2 MB3 MB11 MB10 MB17 R8 C7}
 }
 
 set trunk_width {vdd 2.0 vss 2.0 outp 1.5 outn 1.5}
@@ -336,6 +336,7 @@ proc draw {name x y} {
 # Signal nets alternate with supplies and bias lines in a channel. Where the quiet nets run
 # out, two signal tracks are set further apart.
 set signals {ap outp zp hp kp inp sp an outn zn hn kn inn sn}
+set pairs {ap an outp outn zp zn hp hn kp kn inp inn sp sn}
 
 proc track_order {nets} {
     global signals
@@ -424,6 +425,25 @@ foreach row $rows {
     # CHANNEL
     set track_y [expr {$row_y + $row_top + 1.2}]
     set row_nets [track_order [lsort -unique [lmap pin $pins {lindex $pin 0}]]]
+    set reach [dict create]
+    foreach pin $pins {
+        dict lappend reach [lindex $pin 0] [lindex $pin 1]
+    }
+    dict for {net x} $spine_x {
+        if {[dict exists $reach $net]} {
+            dict lappend reach $net $x
+        }
+    }
+
+    # The two halves of a differential net run over the same span, so their wires match.
+    foreach {first second} $pairs {
+        if {[dict exists $reach $first] && [dict exists $reach $second]} {
+            set span [concat [dict get $reach $first] [dict get $reach $second]]
+            dict set reach $first $span
+            dict set reach $second $span
+        }
+    }
+
     set previous ""
     foreach net $row_nets {
         set width [width_of $trunk_width $net 0.6]
@@ -441,12 +461,8 @@ foreach row $rows {
             square metal3 $pin_x $centre [expr {$cut + 0.2}]
             square metal4 $pin_x $centre [expr {$cut + 0.2}]
             square via3 $pin_x $centre $cut
-            lappend xs $pin_x
         }
-        if {[dict exists $spine_x $net]} {
-            lappend xs [dict get $spine_x $net]
-        }
-        set xs [lsort -real $xs]
+        set xs [lsort -real [dict get $reach $net]]
         rect metal4 [expr {[lindex $xs 0] - 1.5}] [expr {$centre - $width / 2}] [expr {[lindex $xs end] + 0.5}] [expr {$centre + $width / 2}]
         dict lappend tracks $net [list $centre [lindex $xs 0]]
         set track_y [expr {$track_y + $width + 0.8}]
