@@ -11,4 +11,7 @@ view.load_layout(gds, True)
 view.load_layer_props(layer_properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1200)
+
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 1000
+view.save_image(png, width, round(width * box.height() / box.width()))
