@@ -95,10 +95,10 @@ set devices {
 set rows {
     {MB13 MB14 MB18 MB5 MB7 MB9 M8a M9a M8b M9b M8c M9c M29 M21 M20 M10 M11}
     {M24 M6a M7a M7b M6b M25}
-    {M22 M12a M13a M13b M12b M23 R3 R4 C3 C4}
-    {M14a M15a M15b M14b R5 R6 C5 C6 C1 C2 R1 R2 R7}
-    {DP1 M2a M3a M3b M2b DP2 M19 M17 M18 M28 M26 M27 MB12}
-    {M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f MB6 MB2 MB3 MB11 MB10 MB17 R8 C7}
+    {M22 R3 C3 M12a M13a M13b M12b C4 R4 M23}
+    {R1 R5 C5 C1 M14a M15a M15b M14b C2 C6 R6 R2}
+    {R7 M17 M19 M26 DP1 M2a M3a M3b M2b DP2 M27 M18 M28 MB12}
+    {MB17 MB10 MB2 MB3 MB11 M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f MB6 R8 C7}
 }
 
 set trunk_width {vdd 2.0 vss 2.0 outp 1.5 outn 1.5}
@@ -397,12 +397,29 @@ foreach net [track_order [dict keys $net_rows]] {
     }
 }
 
+# Rows are centred on one axis, so the mirrored halves of each row sit either side of it.
+proc gap_after {type} {
+    return [expr {[string match cap_* $type] ? 2.0 : 1.0}]
+}
+
+set row_widths {}
+foreach row $rows {
+    set width 0.0
+    foreach name $row {
+        lassign [dict get $device $name] type w l nf nets wide
+        set g [geometry $type $w $l $nf $wide]
+        set width [expr {$width + [dict get $g xhi] - [dict get $g xlo] + [gap_after $type]}]
+    }
+    lappend row_widths $width
+}
+set axis [expr {[tcl::mathfunc::max {*}$row_widths] / 2}]
+
 # DRAWING THE ROWS
 load potis_ota_draft
 box 0 0 0 0
 set row_y 0.0
 set tracks [dict create]
-foreach row $rows {
+foreach row $rows row_width $row_widths {
     set row_top 0.0
     foreach name $row {
         lassign [dict get $device $name] type w l nf nets wide
@@ -410,7 +427,7 @@ foreach row $rows {
         set row_top [expr {max($row_top, [dict get $g yhi] - [dict get $g ylo])}]
     }
 
-    set x 0.0
+    set x [expr {$axis - $row_width / 2}]
     set pins {}
     foreach name $row {
         lassign [dict get $device $name] type w l nf nets wide
@@ -418,8 +435,7 @@ foreach row $rows {
         set origin_x [expr {$x - [dict get $g xlo]}]
         set origin_y [expr {$row_y - [dict get $g ylo]}]
         set pins [concat $pins [draw $name $origin_x $origin_y]]
-        set gap [expr {[string match cap_* $type] ? 2.0 : 1.0}]
-        set x [expr {$origin_x + [dict get $g xhi] + $gap}]
+        set x [expr {$origin_x + [dict get $g xhi] + [gap_after $type]}]
     }
 
     # CHANNEL
