@@ -89,16 +89,16 @@ set devices {
 }
 
 # FLOORPLAN
-# Rows from the bottom up. Every pin rises on metal3 into the channel above its row, where
-# each net has one metal4 track. Nets in more than one channel are joined by a metal3 spine
-# on the left.
+# Rows from the bottom up, mirrored about the corridor (|) that holds the signal spines.
+# Every pin rises on metal3 into the channel above its row, where each net has one metal4
+# track. Other nets in more than one channel are joined by a metal3 spine on the left.
 set rows {
-    {MB13 MB14 MB18 MB5 MB7 MB9 M8a M9a M8b M9b M8c M9c M29 M21 M20 M10 M11}
-    {M24 M6a M7a M7b M6b M25}
-    {M22 R3 C3 M12a M13a M13b M12b C4 R4 M23}
-    {R1 R5 C5 C1 M14a M15a M15b M14b C2 C6 R6 R2}
-    {R7 M17 M19 M26 DP1 M2a M3a M3b M2b DP2 M27 M18 M28 MB12}
-    {MB17 MB10 MB2 MB3 MB11 M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f MB6 R8 C7}
+    {MB13 MB14 MB18 MB5 MB7 MB9 M8a M9a M8b | M9b M8c M9c M29 M21 M20 M10 M11}
+    {M24 M6a M7a | M7b M6b M25}
+    {M22 R3 C3 M12a M13a | M13b M12b C4 R4 M23}
+    {R1 R5 C5 C1 M14a M15a | M15b M14b C2 C6 R6 R2}
+    {R7 M17 M19 M26 DP1 M2a M3a | M3b M2b DP2 M27 M18 M28 MB12}
+    {MB17 MB10 MB2 MB3 MB11 M1a MB1 M1b MB4 M1c M16a | M1d M16b M1e MB16 M1f MB6 R8 C7}
 }
 
 set trunk_width {vdd 2.0 vss 2.0 outp 1.5 outn 1.5}
@@ -377,7 +377,7 @@ proc nets_of {name} {
 set net_rows [dict create]
 set index 0
 foreach row $rows {
-    foreach name $row {
+    foreach name [lsearch -all -inline -not -exact $row |] {
         foreach net [nets_of $name] {
             dict lappend net_rows $net $index
         }
@@ -385,57 +385,90 @@ foreach row $rows {
     incr index
 }
 
-# Signal nets take the spines nearest the rows, to keep their trunks short, with a quiet
-# spine between each two.
+proc spans_rows {net} {
+    global net_rows
+    return [expr {[llength [lsort -unique [dict get $net_rows $net]]] > 1}]
+}
+
+proc gap_after {type} {
+    return [expr {[string match cap_* $type] ? 2.0 : 1.0}]
+}
+
+# The halves of each signal pair take mirrored places in the corridor, the first half on the
+# left and its partner as far right, so their trunks match.
+set corridor_nets {}
+foreach {first second} $pairs {
+    if {[dict exists $net_rows $first] && [spans_rows $first]} {
+        lappend corridor_nets $first $second
+    }
+}
+set left_half [lmap {first second} $corridor_nets {set first}]
+set right_half [lreverse [lmap {first second} $corridor_nets {set second}]]
+set corridor_order [concat $left_half $right_half]
+set corridor 2.0
+foreach net $corridor_order {
+    set corridor [expr {$corridor + [width_of $spine_width $net 0.6] + 1.6}]
+}
+
+# Each row is split at its corridor mark, and the two sides are set against the corridor.
+set row_sides {}
+foreach row $rows {
+    set sides {}
+    foreach part [split [join $row " "] |] {
+        set width 0.0
+        foreach name $part {
+            lassign [dict get $device $name] type w l nf nets wide
+            set g [geometry $type $w $l $nf $wide]
+            set width [expr {$width + [dict get $g xhi] - [dict get $g xlo] + [gap_after $type]}]
+        }
+        lappend sides [list $part $width]
+    }
+    lappend row_sides $sides
+}
+set axis [expr {[tcl::mathfunc::max {*}[lmap sides $row_sides {lindex $sides 0 1}]] + $corridor / 2}]
+
 set spine_x [dict create]
+set x [expr {$axis - $corridor / 2 + 1.0}]
+foreach net $corridor_order {
+    set width [width_of $spine_width $net 0.6]
+    dict set spine_x $net [expr {$x + 0.8 + $width / 2}]
+    set x [expr {$x + $width + 1.6}]
+}
 set left -2.0
 foreach net [track_order [dict keys $net_rows]] {
-    if {[llength [lsort -unique [dict get $net_rows $net]]] > 1} {
+    if {[spans_rows $net] && ![dict exists $spine_x $net]} {
         set width [width_of $spine_width $net 0.6]
         dict set spine_x $net [expr {$left - $width / 2}]
         set left [expr {$left - $width - 0.8}]
     }
 }
 
-# Rows are centred on one axis, so the mirrored halves of each row sit either side of it.
-proc gap_after {type} {
-    return [expr {[string match cap_* $type] ? 2.0 : 1.0}]
-}
-
-set row_widths {}
-foreach row $rows {
-    set width 0.0
-    foreach name $row {
-        lassign [dict get $device $name] type w l nf nets wide
-        set g [geometry $type $w $l $nf $wide]
-        set width [expr {$width + [dict get $g xhi] - [dict get $g xlo] + [gap_after $type]}]
-    }
-    lappend row_widths $width
-}
-set axis [expr {[tcl::mathfunc::max {*}$row_widths] / 2}]
-
 # DRAWING THE ROWS
 load potis_ota_draft
 box 0 0 0 0
 set row_y 0.0
 set tracks [dict create]
-foreach row $rows row_width $row_widths {
+foreach sides $row_sides {
     set row_top 0.0
-    foreach name $row {
-        lassign [dict get $device $name] type w l nf nets wide
-        set g [geometry $type $w $l $nf $wide]
-        set row_top [expr {max($row_top, [dict get $g yhi] - [dict get $g ylo])}]
+    foreach side $sides {
+        foreach name [lindex $side 0] {
+            lassign [dict get $device $name] type w l nf nets wide
+            set g [geometry $type $w $l $nf $wide]
+            set row_top [expr {max($row_top, [dict get $g yhi] - [dict get $g ylo])}]
+        }
     }
 
-    set x [expr {$axis - $row_width / 2}]
     set pins {}
-    foreach name $row {
-        lassign [dict get $device $name] type w l nf nets wide
-        set g [geometry $type $w $l $nf $wide]
-        set origin_x [expr {$x - [dict get $g xlo]}]
-        set origin_y [expr {$row_y - [dict get $g ylo]}]
-        set pins [concat $pins [draw $name $origin_x $origin_y]]
-        set x [expr {$origin_x + [dict get $g xhi] + [gap_after $type]}]
+    foreach side $sides start [list [expr {$axis - $corridor / 2 - [lindex $sides 0 1]}] [expr {$axis + $corridor / 2}]] {
+        set x $start
+        foreach name [lindex $side 0] {
+            lassign [dict get $device $name] type w l nf nets wide
+            set g [geometry $type $w $l $nf $wide]
+            set origin_x [expr {$x - [dict get $g xlo]}]
+            set origin_y [expr {$row_y - [dict get $g ylo]}]
+            set pins [concat $pins [draw $name $origin_x $origin_y]]
+            set x [expr {$origin_x + [dict get $g xhi] + [gap_after $type]}]
+        }
     }
 
     # CHANNEL
@@ -508,11 +541,14 @@ set index 1
 foreach net $ports {
     lassign [lindex [dict get $tracks $net] 0] y x
     set x [expr {$x - 1.0}]
+    set layer metal4
     if {[dict exists $spine_x $net]} {
-        set x [expr {[dict get $spine_x $net] + [width_of $spine_width $net 0.6] / 2 + 0.6}]
+        set x [dict get $spine_x $net]
+        set y [expr {$y + [width_of $trunk_width $net 0.6] / 2 + 0.5}]
+        set layer metal3
     }
     box [ongrid [expr {$x - 0.2}]]um [ongrid [expr {$y - 0.2}]]um [ongrid [expr {$x + 0.2}]]um [ongrid [expr {$y + 0.2}]]um
-    label $net c metal4
+    label $net c $layer
     port make $index
     incr index
 }
