@@ -265,13 +265,6 @@ proc draw_res {name w l nf nets x y} {
     box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_$kind $name l [ongrid $leg] nx $nf guard 1 full_metal 1
 
-    # At some lengths the generator leaves a 10 nm sliver of another poly type across the
-    # body, which Magic flags as a narrow resistor (P+ poly.1a), so the bodies are repainted.
-    for {set k 0} {$k < $nf} {incr k} {
-        set left [expr {$x + 0.565 + $k * $pitch}]
-        rect xhrpoly $left [expr {$y + 2.645}] [expr {$left + $w}] [expr {$y + 2.645 + $leg}]
-    }
-
     set low [expr {$y + 1.6475}]
     set high [expr {$y + $ring_y - 1.6475}]
     for {set k 0} {$k < $nf - 1} {incr k} {
