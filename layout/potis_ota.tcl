@@ -94,8 +94,7 @@ set devices {
 # track. Other nets in more than one channel are joined by a metal3 spine on the left.
 set rows {
     {MB13 MB14 MB18 MB5 MB7 MB9 M29 M21 | M8a M9a M8b M9b M8c M9c M20 M10 M11}
-    {M24 M6a M7a M7b M6b M25 |}
-    {M22 R3 C3 M12a M13a M13b M12b C4 R4 M23 |}
+    {M24 M6a M7a M7b M6b M25 | M22 R3 C3 M12a M13a M13b M12b C4 R4 M23}
     {R1 R5 C5 C1 | M14a M15a M15b M14b C2 C6 R6 R2}
     {R7 M17 M19 M26 | DP1 M2a M3a M3b M2b DP2 M27 M18 M28 MB12}
     {MB17 MB10 MB2 MB3 MB11 | M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f MB6 R8 C7}
