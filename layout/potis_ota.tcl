@@ -9,13 +9,11 @@ set devices {
     {MB3   pfet_01v8     1     0.15 1  {pb pdb vdd vdd}}
     {MB4   pfet_01v8_lvt 16    1    1  {nb pb vdd vdd}}
     {MB5   nfet_01v8     8     1    1  {nb nb vss vss}}
-    {MB6   pfet_01v8_lvt 8     1    1  {vcn pb vdd vdd}}
-    {MB7   nfet_01v8     1     4    1  {vcn vcn vss vss}}
-    {MB9   nfet_01v8     16.6  1    2  {vbd nb vss vss}}
+    {MB9   nfet_01v8     12.6  1    2  {vbd nb vss vss}}
     {MB10  pfet_01v8     4.5   0.15 1  {vbr vbo vdd vdd}}
     {MB17  pfet_01v8_lvt 40    0.5  4  {vbd vss vbr vbr}}
-    {R8    res_high_po   0.35  19   1  {vbo vbd vss}}
-    {MB16  pfet_01v8_lvt 16    1    1  {vbo pb vdd vdd}}
+    {R8    res_high_po   0.35  38   1  {vbo vbd vss}}
+    {MB16  pfet_01v8_lvt 8     1    1  {vbo pb vdd vdd}}
     {C7    cap_mim_m3_1  10    10   1  {vbd vdd}}
     {MB11  pfet_01v8     1     0.15 1  {vbo pdb vdd vdd}}
     {MB12  pfet_01v8     1     0.15 1  {pdb pd vdd vdd}}
@@ -34,16 +32,24 @@ set devices {
     {M3b   pfet_01v8_lvt 120   0.35 12 {an inn tail vdd}}
     {M2b   pfet_01v8_lvt 120   0.35 12 {ap inp tail vdd}}
     {DP2   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd}}
-    {M6a   nfet_01v8     24    0.3  4  {an vcn kn vss}}
-    {M7a   nfet_01v8     24    0.3  4  {ap vcn kp vss}}
-    {M7b   nfet_01v8     24    0.3  4  {ap vcn kp vss}}
-    {M6b   nfet_01v8     24    0.3  4  {an vcn kn vss}}
-    {M8a   nfet_01v8     40    1    5  {kn nb vss vss}}
-    {M9a   nfet_01v8     40    1    5  {kp nb vss vss}}
-    {M8b   nfet_01v8     40    1    5  {kn nb vss vss}}
-    {M9b   nfet_01v8     40    1    5  {kp nb vss vss}}
-    {M8c   nfet_01v8     40    1    5  {kn nb vss vss}}
-    {M9c   nfet_01v8     40    1    5  {kp nb vss vss}}
+    {M8a   nfet_01v8     40    1    10 {an nl sn vss}}
+    {M9a   nfet_01v8     40    1    10 {ap nl sp vss}}
+    {M8b   nfet_01v8     40    1    10 {an nl sn vss}}
+    {M9b   nfet_01v8     40    1    10 {ap nl sp vss}}
+    {M8c   nfet_01v8     40    1    10 {an nl sn vss}}
+    {M9c   nfet_01v8     40    1    10 {ap nl sp vss}}
+    {R9    res_high_po   1.41  1.7  1  {sn vss vss}}
+    {R10   res_high_po   1.41  1.7  1  {sp vss vss}}
+
+    {MB21  nfet_01v8     4     1    1  {nl nl sr1 vss}}
+    {RD    res_high_po   1.41  51   15 {sr1 vss vss}}
+    {R11   res_high_po   0.35  400  25 {ncm ncs vss}}
+    {C8    cap_mim_m3_1  31    31   1  {ncs vss}}
+    {M6    nfet_01v8_lvt 4     0.5  1  {cs ncs vss vss}}
+    {M7    nfet_01v8_lvt 4     0.5  1  {pm ct cs vss}}
+    {MB23  pfet_01v8_lvt 8     1    1  {pm pm vdd vdd}}
+    {MB24  pfet_01v8_lvt 8     1    1  {nl pm vdd vdd}}
+    {MB22  nfet_01v8     0.42  0.15 1  {nl pd vss vss}}
 
     {M12a  nfet_01v8_lvt 80    0.15 8  {outp ap vss vss} wide}
     {M13a  nfet_01v8_lvt 80    0.15 8  {outn an vss vss} wide}
@@ -55,11 +61,11 @@ set devices {
     {M14b  pfet_01v8     72    0.15 16 {outp hp vdd vdd} wide}
     {C1    cap_mim_m3_1  31    31   1  {hp ap}}
     {C2    cap_mim_m3_1  31    31   1  {hn an}}
-    {R1   res_high_po   0.35  200  25 {vbo hp vss}}
-    {R2   res_high_po   0.35  200  25 {vbo hn vss}}
+    {R1    res_high_po   0.35  200  25 {vbo hp vss}}
+    {R2    res_high_po   0.35  200  25 {vbo hn vss}}
 
-    {R3    res_high_po   1.41  0.5   1  {ap zp vss}}
-    {R4    res_high_po   1.41  0.5   1  {an zn vss}}
+    {R3    res_high_po   1.41  1.5  1  {ap zp vss}}
+    {R4    res_high_po   1.41  1.5  1  {an zn vss}}
     {C3    cap_mim_m3_1  9     9    1  {zp outp}}
     {C4    cap_mim_m3_1  9     9    1  {zn outn}}
 
@@ -69,23 +75,20 @@ set devices {
     {C6    cap_mim_m3_1  8.7   8.7  1  {outn cms}}
     {M16a  pfet_01v8_lvt 32    1    2  {ct pb vdd vdd}}
     {M16b  pfet_01v8_lvt 32    1    2  {ct pb vdd vdd}}
-    {R7    res_high_po   1.41  0.5   1  {cms cmg vss}}
+    {R7    res_high_po   1.41  0.5  1  {cms cmg vss}}
     {M17   pfet_01v8_lvt 40    0.5  4  {ncm cmg ct ct}}
-    {M18   pfet_01v8_lvt 20    0.5  2  {kp vcm ct ct}}
-    {M19   pfet_01v8_lvt 20    0.5  2  {kn vcm ct ct}}
-    {M20   nfet_01v8     4     0.5  2  {ncm ncm vss vss}}
-    {M10   nfet_01v8     2     0.5  1  {kn ncm vss vss}}
-    {M11   nfet_01v8     2     0.5  1  {kp ncm vss vss}}
+    {M20   nfet_01v8_lvt 16    0.5  4  {cd ncm vss vss}}
+    {M5    nfet_01v8_lvt 16    0.5  4  {ncm ct cd vss}}
+    {M10   nfet_01v8_lvt 8     0.5  2  {an ncm vss vss}}
+    {M11   nfet_01v8_lvt 8     0.5  2  {ap ncm vss vss}}
     {M21   nfet_01v8     0.42  0.15 1  {ncm pd vss vss}}
+    {M18   pfet_01v8_lvt 20    0.5  2  {ap vcm ct ct}}
+    {M19   pfet_01v8_lvt 20    0.5  2  {an vcm ct ct}}
 
     {M22   nfet_01v8     1     0.15 1  {outp pd vss vss}}
     {M23   nfet_01v8     1     0.15 1  {outn pd vss vss}}
     {M24   nfet_01v8     0.42  0.15 1  {ap pd vss vss}}
     {M25   nfet_01v8     0.42  0.15 1  {an pd vss vss}}
-    {M28   pfet_01v8     1     0.5  1  {cq cms vdd vdd}}
-    {M29   nfet_01v8     0.42  2    1  {cq cms vss vss}}
-    {M26   pfet_01v8     4     0.15 1  {ap cq vdd vdd}}
-    {M27   pfet_01v8     4     0.15 1  {an cq vdd vdd}}
 }
 
 # FLOORPLAN
@@ -93,11 +96,11 @@ set devices {
 # Every pin rises on metal3 into the channel above its row, where each net has one metal4
 # track. Other nets in more than one channel are joined by a metal3 spine on the left.
 set rows {
-    {MB13 MB14 MB18 MB5 MB7 MB9 M29 M21 | M8a M9a M8b M9b M8c M9c M20 M10 M11}
-    {M24 M6a M7a M7b M6b M25 | M22 R3 C3 M12a M13a M13b M12b C4 R4 M23}
-    {R1 R5 C5 C1 | M14a M15a M15b M14b C2 C6 R6 R2}
-    {R7 M17 M19 M26 | DP1 M2a M3a M3b M2b DP2 M27 M18 M28 MB12}
-    {MB17 MB10 MB2 MB3 MB11 | M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f MB6 R8 C7}
+    {MB13 MB14 MB18 MB5 MB9 MB21 MB22 M21 M10 | M11 M6 M7 M20 M5 RD R11 C8}
+    {M24 R9 M8a M9a M8b M9b M8c M9c R10 M25 | M22 R3 C3 M12a M13a M13b M12b C4 R4 M23}
+    {R8 R1 R5 C5 C1 | M14a M15a M15b M14b C2 C6 R6 R2}
+    {R7 M17 M19 | DP1 M2a M3a M3b M2b DP2 M18 MB12}
+    {MB17 MB10 MB2 MB3 MB11 MB23 MB24 C7 | M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f}
 }
 
 set trunk_width {vdd 2.0 vss 2.0 outp 1.5 outn 1.5}
