@@ -96,8 +96,8 @@ set devices {
 # Every pin rises on metal3 into the channel above its row, where each net has one metal4
 # track. Other nets in more than one channel are joined by a metal3 spine on the left.
 set rows {
-    {MB13 MB14 MB18 MB5 MB9 MB21 MB22 M21 M10 | M11 M6 M7 M20 M5 RD R11 C8}
-    {M24 R9 M8a M9a M8b M9b M8c M9c R10 M25 | M22 R3 C3 M12a M13a M13b M12b C4 R4 M23}
+    {MB13 MB14 MB18 MB5 MB9 MB21 MB22 M21 | M6 M7 M20 M5 RD R11 C8}
+    {M24 M10 R9 M8a M9a M8b M9b M8c M9c R10 M11 M25 | M22 R3 C3 M12a M13a M13b M12b C4 R4 M23}
     {R8 R1 R5 C5 C1 | M14a M15a M15b M14b C2 C6 R6 R2}
     {R7 M17 M19 | DP1 M2a M3a M3b M2b DP2 M18 MB12}
     {MB17 MB10 MB2 MB3 MB11 MB23 MB24 C7 | M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f}
