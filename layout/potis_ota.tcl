@@ -42,7 +42,7 @@ set devices {
     {R10   res_high_po   1.41  1.7  1  {sp vss vss}}
 
     {MB21  nfet_01v8     4     1    1  {nl nl sr1 vss}}
-    {RD    res_high_po   1.41  51   15 {sr1 vss vss}}
+    {RD    res_high_po   1.41  51   30 {sr1 vss vss}}
     {R11   res_high_po   0.35  400  25 {ncm ncs vss}}
     {C8    cap_mim_m3_1  31    31   1  {ncs vss}}
     {M6    nfet_01v8_lvt 4     0.5  1  {cs ncs vss vss}}
@@ -258,7 +258,8 @@ proc draw_mos {name type w l nf nets wide x y} {
         [list $source [expr {$x + $source_x}] [expr {$source_bar + $bar / 2}] $stub]]
 }
 
-# Legs are joined at alternate ends, so an odd count leaves the two ends at opposite ends.
+# Legs are joined at alternate ends. A resistor that carries current has as many legs as the
+# schematic has units, because each leg brings its own two heads.
 proc draw_res {name w l nf nets x y} {
     set g [res_geometry $w $l $nf]
     dict with g {}
@@ -267,8 +268,10 @@ proc draw_res {name w l nf nets x y} {
     box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_$kind $name l [ongrid $leg] nx $nf guard 1 full_metal 1
 
-    set low [expr {$y + 1.6475}]
-    set high [expr {$y + $ring_y - 1.6475}]
+    # With an even count both ends are at the bottom, so the two pins leave at different
+    # heights of their pads.
+    set low [expr {$y + (($nf % 2) ? 1.6475 : 1.0)}]
+    set high [expr {$y + (($nf % 2) ? $ring_y - 1.6475 : 2.3)}]
     for {set k 0} {$k < $nf - 1} {incr k} {
         set left [expr {$x + 0.615 + $k * $pitch}]
         set right [expr {$left + $pitch + $w - 0.1}]
@@ -280,7 +283,7 @@ proc draw_res {name w l nf nets x y} {
     }
     set first_pad [expr {$x + 0.565 + $w / 2.0}]
     set last_pad [expr {$first_pad + ($nf - 1) * $pitch}]
-    set last_y [expr {($nf % 2) ? $high : $low}]
+    set last_y $high
     foreach {pad_x pad_y} [list $first_pad $low $last_pad $last_y] {
         square metal1 $pad_x $pad_y 0.6
         square metal2 $pad_x $pad_y 0.6
