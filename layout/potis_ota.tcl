@@ -61,8 +61,8 @@ set devices {
     {M14b  pfet_01v8     72    0.15 16 {outp hp vdd vdd} wide}
     {C1    cap_mim_m3_1  31    31   1  {hp ap}}
     {C2    cap_mim_m3_1  31    31   1  {hn an}}
-    {R1    res_high_po   0.35  200  25 {vbo hp vss}}
-    {R2    res_high_po   0.35  200  25 {vbo hn vss}}
+    {R1    res_high_po   0.35  200  5  {vbo hp vss}}
+    {R2    res_high_po   0.35  200  5  {vbo hn vss}}
 
     {R3    res_high_po   1.41  1.5  1  {ap zp vss}}
     {R4    res_high_po   1.41  1.5  1  {an zn vss}}
