@@ -30,10 +30,6 @@ def mim(name, top, bottom, w, l, why):
     return dict(sym="cap_mim_m3_1", name=name, pins=dict(c0=top, c1=bottom), attrs=dict(W=w, L=l, MF=1), why=why)
 
 
-def wire(name, net, ff):
-    return dict(sym="capa", name=name, pins=dict(p=net, m="vss"), attrs=dict(value=f"{ff}f"), why=None)
-
-
 # SIZES
 W_IN, L_IN, NF_IN = 240, 0.35, 24          # input pair, pfet_01v8_lvt
 W_LD, L_LD = 8, 1                          # NMOS mirror unit, 20 uA
@@ -134,13 +130,6 @@ add(mos("nfet_01v8", "M22", "outp", "pd", "vss", "vss", 1, 0.15, 1, "holds outp 
 add(mos("nfet_01v8", "M23", "outn", "pd", "vss", "vss", 1, 0.15, 1, "holds outn at vss when off"))
 add(mos("nfet_01v8", "M24", "ap", "pd", "vss", "vss", 0.42, 0.15, 1, "keeps M12 off"))
 add(mos("nfet_01v8", "M25", "an", "pd", "vss", "vss", 0.42, 0.15, 1, "keeps M13 off"))
-
-# WIRE LOADS
-for k, (net, ff) in enumerate([("ap", 8), ("an", 8), ("sp", 3), ("sn", 3), ("nl", 5), ("pm", 3), ("ncs", 2), ("cs", 2), ("cd", 2), ("tail", 10),
-                               ("outp", 20), ("outn", 20), ("hp", 10), ("hn", 10), ("zp", 3), ("zn", 3),
-                               ("cms", 5), ("cmg", 2), ("ncm", 3), ("pb", 10), ("nb", 10), ("vbo", 10), ("vbr", 5), ("vbd", 5), ("ct", 3)], 1):
-    add(wire(f"Cw{k}", net, ff))
-
 
 def fmt(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
