@@ -6,6 +6,7 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCH_CELLS := potis_bias potis_cgbuf potis_capbank_c1 potis_capbank_c2 potis_capbank_cf
 
 .PHONY: all kit netlists schematics rtl layout layout-png sim test unit signoff pending crossings blocks clean
 
@@ -21,7 +22,7 @@ schematics:
 	cd xschem && for script in gen_*.py; do $(PYTHON) $$script; done
 
 # NETLISTS
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BENCH_CELLS:%=build/bench/%.spice)
 
 build/xschem/%.spice: xschem/%.sch | kit build/xschem/.home
 	HOME=$(CURDIR)/build/xschem/.home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -30,6 +31,13 @@ build/xschem/%.spice: xschem/%.sch | kit build/xschem/.home
 
 build/xschem/.home:
 	mkdir -p $@/.xschem
+
+# BENCH COPIES
+# The drawn OTA's bench includes the other cells' schematic netlists itself, with live
+# .subckt lines; signoff reads the commented form that xschem writes.
+build/bench/%.spice: build/xschem/%.spice
+	mkdir -p build/bench
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< >$@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

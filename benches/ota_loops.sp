@@ -1,76 +1,77 @@
-Drawn OTA differential loop gain in the Zx fixture by Tian's method
-.param ibias=19.9u
-.param cscale=1
+Drawn OTA differential loop gain in the filter's Zx network, by Tian's method
+
+* The OTA is the only drawn cell, and signoff hands it in extracted. The bias, the buffer
+* and the banks are their schematic netlists, uncommented by make under build/bench, and
+* the Zx network is potis_zx written out with the probe at the OTA's output pins.
+.include ../spice/potis.spice
+.include ../build/bench/potis_bias.spice
+.include ../build/bench/potis_cgbuf.spice
+.include ../build/bench/potis_capbank_c1.spice
+.include ../build/bench/potis_capbank_c2.spice
+.include ../build/bench/potis_capbank_cf.spice
+.param vdd=1.8
 .param ud=0 ui=0
-.param ca=2.0e-3 cp=1.5e-4
-.func side(c, n) {(-4*cp + sqrt(16*cp*cp + 4*ca*c/n)) / (2*ca)}
-.param sc2={side(10.4*cscale, 4)} sc1={side(6.6*cscale, 4)} scf={side(25.3*cscale, 8)}
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
-vgnd vss 0 0
-ibias ibp vss {ibias}
-rbias ibp vss 10meg
-xrt vdd vcm vss sky130_fd_pr__res_high_po W=0.35 L={0.694*200}
-xrb vcm vss vss sky130_fd_pr__res_high_po W=0.35 L={0.306*200}
-xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-vpd pd 0 0
+xbias vdd 0 ibb ibo ibb_q ibo_q ibr vcmo vcmb potis_bias
+xq vdd 0 ibb_q ibo_q potis_q_loads
 
-* OTA
-xdut vdd vss inp inn outp outn vcm ibp pd potis_ota
+* CODE 16
+vd4 d4 0 {vdd}
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
 
-* DIFFERENTIAL PROBE AT THE OUTPUT PINS, ANTIPHASE
+* MIXER, NO DRIVE
+iin inn inp dc 0 ac 0
+rmix inp inn 2k
+cmix inp inn 2p
+
+* BUFFER AND RI
+xbuf vdd 0 inp inn xp xn cms vcmb ibb potis_cgbuf
+xrip xp cms 0 potis_ri_res
+xrin xn cms 0 potis_ri_res
+cwxp xp 0 60f
+cwxn xn 0 60f
+cwcms cms 0 10f
+
+* OTA AND DIFFERENTIAL PROBE
 * Each probe is a 0 V source from the pin to the network and a current into the network side.
-vtp lp outp dc 0 ac {ud}
-vtn ln outn dc 0 ac {-ud}
-itp 0 lp dc 0 ac {ui}
-itn 0 ln dc 0 ac {-ui}
+xdut vdd 0 aip ain outp outn vcmo ibo 0 potis_ota
+vtp aop outp dc 0 ac {ud}
+vtn aon outn dc 0 ac {-ud}
+itp 0 aop dc 0 ac {ui}
+itn 0 aon dc 0 ac {-ui}
 
-* ZX, P SIDE
-* The bank is held at its nominal capacitance (cscale 1), built from kit MIM units.
-xc1p xp inp sky130_fd_pr__cap_mim_m3_1 W={sc1} L={sc1} MF=4 m=4
-xrap ln mp vss sky130_fd_pr__res_high_po W=1.41 L=5.438
-xrbp mp inp vss sky130_fd_pr__res_high_po W=1.41 L=5.438
-xc2p mp vss sky130_fd_pr__cap_mim_m3_1 W={sc2} L={sc2} MF=4 m=4
-xcfp ln xp sky130_fd_pr__cap_mim_m3_1 W={scf} L={scf} MF=8 m=8
-
-* ZX, N SIDE
-xc1n xn inn sky130_fd_pr__cap_mim_m3_1 W={sc1} L={sc1} MF=4 m=4
-xran lp mn vss sky130_fd_pr__res_high_po W=1.41 L=5.438
-xrbn mn inn vss sky130_fd_pr__res_high_po W=1.41 L=5.438
-xc2n mn vss sky130_fd_pr__cap_mim_m3_1 W={sc2} L={sc2} MF=4 m=4
-xcfn lp xn sky130_fd_pr__cap_mim_m3_1 W={scf} L={scf} MF=8 m=8
-
-* X NODES: RI PAIR, PARASITIC, BUFFER OUTPUT
-xrip xp xm vss sky130_fd_pr__res_high_po W=1.41 L=3.137
-xrin xn xm vss sky130_fd_pr__res_high_po W=1.41 L=3.137
-rxm xm xcm 100meg
-vxcm xcm 0 1.08
-xcxp xp vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xcxn xn vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xrop xp xcm vss sky130_fd_pr__res_high_po W=0.35 L=47
-xron xn xcm vss sky130_fd_pr__res_high_po W=0.35 L=47
-
-* MIXER AND CURRENT BUFFER
-* The buffer is a unity current transfer into X, because its own input impedance is far
-* below the mixer's 2 kohm. X still carries the buffer's output resistance and capacitance.
-iin bn bp dc 0 ac 0
-rsrc bp bn 2k
-csrc bp bn 2p
-vbp bp 0 0
-vbn bn 0 0
-fbp 0 xp vbp 1
-fbn 0 xn vbn 1
+* ZX NETWORK
+xc1p xp aip d0 d1 d2 d3 d4 0 potis_capbank_c1
+xrtp1 aon mp 0 potis_t_res
+xrtp2 mp aip 0 potis_t_res
+xc2p mp 0 d0 d1 d2 d3 d4 0 potis_capbank_c2
+xcfp xp aon d0 d1 d2 d3 d4 0 potis_capbank_cf
+xc1n xn ain d0 d1 d2 d3 d4 0 potis_capbank_c1
+xrtn1 aop mn 0 potis_t_res
+xrtn2 mn ain 0 potis_t_res
+xc2n mn 0 d0 d1 d2 d3 d4 0 potis_capbank_c2
+xcfn xn aop d0 d1 d2 d3 d4 0 potis_capbank_cf
+cwaip aip 0 20f
+cwain ain 0 20f
+cwaop aop 0 40f
+cwaon aon 0 40f
+cwmp mp 0 15f
+cwmn mn 0 15f
 
 .control
 set num_threads=1
-save v(lp) v(ln) i(vtp) i(vtn)
+save v(aop) v(aon) i(vtp) i(vtn)
 
 * VOLTAGE INJECTION
 alterparam ud=1
 reset
 ac dec 40 100k 10g
-let vd1 = (v(lp) - v(ln)) / 2
+let vd1 = (v(aop) - v(aon)) / 2
 let id1 = (i(vtp) - i(vtn)) / 2
 
 * CURRENT INJECTION
@@ -78,7 +79,7 @@ alterparam ud=0
 alterparam ui=1
 reset
 ac dec 40 100k 10g
-let vd2 = (v(lp) - v(ln)) / 2
+let vd2 = (v(aop) - v(aon)) / 2
 let id2 = (i(vtp) - i(vtn)) / 2
 
 * RETURN RATIO

@@ -75,7 +75,7 @@ set devices {
     {C6    cap_mim_m3_1  8.7   8.7  1  {outn cms}}
     {M16a  pfet_01v8_lvt 32    1    2  {ct pb vdd vdd}}
     {M16b  pfet_01v8_lvt 32    1    2  {ct pb vdd vdd}}
-    {R7    res_high_po   1.41  0.5  1  {cms cmg vss}}
+    {R7    res_high_po   1.41  0.55 1  {cms cmg vss}}
     {M17   pfet_01v8_lvt 40    0.5  4  {ncm cmg ct ct}}
     {M20   nfet_01v8_lvt 16    0.5  4  {cd ncm vss vss}}
     {M5    nfet_01v8_lvt 16    0.5  4  {ncm ct cd vss}}

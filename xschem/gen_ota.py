@@ -30,6 +30,10 @@ def mim(name, top, bottom, w, l, why):
     return dict(sym="cap_mim_m3_1", name=name, pins=dict(c0=top, c1=bottom), attrs=dict(W=w, L=l, MF=1), why=why)
 
 
+def wire(name, net, ff):
+    return dict(sym="capa", name=name, pins=dict(p=net, m="vss"), attrs=dict(value=f"{ff}f"), why=None)
+
+
 # SIZES
 W_IN, L_IN, NF_IN = 240, 0.35, 24          # input pair, pfet_01v8_lvt
 W_LD, L_LD = 8, 1                          # NMOS mirror unit, 20 uA
@@ -115,7 +119,7 @@ add(res("R6", "outn", "cms", *RCM, "CM sense"))
 add(mim("C5", "outp", "cms", *CCM, "zero at 50 MHz in the CM loop"))
 add(mim("C6", "outn", "cms", *CCM, "CM sense bypass"))
 add(mos("pfet_01v8_lvt", "M16", "ct", "pb", "vdd", "vdd", W_PU * 4, L_PU, 4, "CMFB tail 80 uA"))
-add(res("R7", "cms", "cmg", 1.41, 0.5, "one 390 ohm unit, the CM loop breaks here in the loop bench"))
+add(res("R7", "cms", "cmg", 1.41, 0.55, "one filter resistor unit; L 0.5 leaves too little body between the heads for Magic's poly rule"))
 add(mos("pfet_01v8_lvt", "M17", "ncm", "cmg", "ct", "ct", 40, 0.5, 4, "sense side, gm/Id 12"))
 add(mos("nfet_01v8_lvt", "M20", "cd", "ncm", "vss", "vss", 16, 0.5, 4, "low-VGS diode"))
 add(mos("nfet_01v8_lvt", "M5", "ncm", "ct", "cd", "vss", 16, 0.5, 4, "cascode from ct gives M20 the drain voltage of M6"))
@@ -168,4 +172,12 @@ for dev in devices:
     if dev["name"] in ("C3", "C4"):
         dev["attrs"].update(W=CC_REPLICA[0], L=CC_REPLICA[1])
         dev["why"] = "replica copy: 5 pF, stable near unity feedback"
+
+# The replica copy is not drawn, so it keeps estimated wire loads, taken from the drawn
+# OTA's extraction on the nets that it reports and from the earlier estimates elsewhere.
+for k, (net, ff) in enumerate([("ap", 190), ("an", 220), ("outp", 175), ("outn", 185), ("hp", 150), ("hn", 150),
+                               ("zp", 26), ("zn", 26), ("sp", 3), ("sn", 3), ("nl", 5), ("pm", 3), ("ncs", 2),
+                               ("cs", 2), ("cd", 2), ("tail", 10), ("cms", 5), ("cmg", 2), ("ncm", 3), ("pb", 10),
+                               ("nb", 10), ("vbo", 10), ("vbr", 5), ("vbd", 5), ("ct", 3)], 1):
+    add(wire(f"Cw{k}", net, ff))
 Path(__file__).with_name("potis_ota_rep.sch").write_text(schematic())
