@@ -162,32 +162,24 @@ def margin(corner, loop):
     return measure.phase_margin(scale, gain), 20 * np.log10(abs(gain[0]))
 
 
-def main(arguments):
-    """Every loop, or those named as LOOP or LOOP:PRINTED_NAME."""
+def main():
     corner = Corner()
-    chosen = dict(argument.partition(":")[::2] for argument in arguments)
-    unknown = set(chosen) - {loop.name for loop in LOOPS}
-    if unknown:
-        raise SimulationError(f"no loop named {', '.join(sorted(unknown))}")
     failed = []
     for loop in LOOPS:
-        if chosen and loop.name not in chosen:
-            continue
-        name = chosen.get(loop.name) or loop.name
         try:
             phase, dc = margin(corner, loop)
         except (SimulationError, measure.MeasureError) as error:
             failed.append(f"{loop.name}: {error}")
             continue
-        print(f"{name} = {phase:.4g}")
-        print(f"{name.replace('_pm_deg', '_dc_db')} = {dc:.4g}")
+        print(f"{loop.name} = {phase:.4g}")
+        print(f"{loop.name.replace('_pm_deg', '_dc_db')} = {dc:.4g}")
     if failed:
         raise SimulationError("; ".join(failed))
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1:])
+        main()
     except (SimulationError, measure.MeasureError) as error:
         print(f"loops bench failed: {error}", file=sys.stderr)
         sys.exit(1)
