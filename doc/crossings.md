@@ -1,27 +1,34 @@
 # Crossings
 
-`make crossings` runs the filter, zin, loops and startup benches once at three crossings of
-the specification's ranges, outside CI. The figures below are from that run on 2026-12-23,
-on the schematic, on the tree of the commit that adds this page. Figures in bold miss the
-specification's limit.
+`make crossings` runs the filter, zin, loops, startup, bias, bank and ota_cm benches once at
+three crossings of the specification's ranges, outside CI. The figures below are from that
+run on commit 5c8b317, on the schematic with the OTA's estimated wire loads (the drawn OTA
+was merged after it). Every bench ran and every figure meets the specification's limit or
+the project's own row.
 
 | bench | ff, 85 C, 1.62 V, typical passives | ss, -40 C, 1.62 V, low passives | ff, 85 C, 1.98 V, high passives |
 |---|---|---|---|
-| filter f3db_mhz | **4.67** | 9.72 | 9.97 |
-| filter zt_dbohm | 66.06 | 64.52 | 67.19 |
-| filter rej50_db | **18.9** | 41.98 | 41.29 |
-| filter in_rms_na | 21.6 | 29.5 | **31.5** |
-| zin_lf_ohm, zin_peak_ohm | 13.5, 16.8 | 9.2, 10.1 | 13.6, 16.7 |
-| ota_dm_pm_deg | **no crossing** | **44.5** | 54.7 |
-| ota_cm_pm_deg | **no crossing** | **44.6** | 67.5 |
-| rep_pm_deg | **no crossing** | 105.1 | 126.8 |
-| boost_pm_deg, buf_cm_pm_deg | 64.0, 91.6 | 59.7, 92.9 | 67.3, 92.7 |
-| startup settle_us, 1 us ramp | 0.08 | 0.36 | 0 |
+| filter code | 13 | 28 | 4 |
+| filter f3db_mhz | 9.72 | 9.77 | 10.03 |
+| filter zt_dbohm | 65.92 | 64.53 | 67.16 |
+| filter rej50_db, rej50_up_db | 39.16, 39.17 | 40.31, 40.45 | 41.13, 41.33 |
+| filter in_rms_na | 29.14 | 25.63 | 26.67 |
+| zin_lf_ohm, zin_peak_ohm | 11.8, 11.9 | 9.3, 11.7 | 11.9, 12.1 |
+| ota_dm_pm_deg | 50.3 | 45.3 | 50.8 |
+| ota_cm_pm_deg | 101.7 | 69.9 | 106.4 |
+| rep_pm_deg | 93.2 | 97.0 | 71.5 |
+| boost_pm_deg, buf_cm_pm_deg | 55.1, 95.3 | 50.8, 90.9 | 55.8, 90.2 |
+| startup settle_us, 1 us and 100 us ramps | 0.41, 0 | 1.08, 1.08 | 0.23, 0 |
+| bias gm_rs | 1.148 | 1.119 | 1.213 |
+| bank ron_c_ns | 0.100 | 0.111 | 0.086 |
+| ota_cm filter and replica error, mV | 1.9, 1.9 | 1.8, 1.9 | 10.5, 10.5 |
 
-At ff, 85 C and 1.62 V the filter's OTA settles in a second stable state, with its inputs
-and outputs at 32 mV and its input pair fully on. The DC feedback through the T-network
-holds it there. The catch in the OTA guards only the state near vdd. The filter then loses
-its Zx, and every OTA loop has no unity crossing. This is open.
+The case at ff, 85 C, 1.62 V, where the first OTA lost its common mode, now calibrates and
+filters normally. Two figures sit close to their limits: the differential loop at ss, -40 C
+with low passives keeps 45.3 degrees, and the noise at ff, 85 C, 1.62 V is 29.1 nA. At ss,
+-40 C with low passives calibration found code 28 where 27 lands nearer 10 MHz (9.96 MHz),
+a rounding error of the kind that the review of the changes describes (case C3).
 
-At ss, -40 C, with low passives, both OTA loops sit half a degree under 45. At ff, 85 C,
-1.98 V, with high passives, the noise is 31.5 nA. Both are open.
+The earlier run on commit d64bd51, before the mends, failed at ff, 85 C, 1.62 V (f3db 4.67 MHz,
+rejection 18.9 dB, no loop crossing), left both OTA loops at 44.5 degrees at ss, -40 C with
+low passives, and gave 31.5 nA of noise at ff, 85 C, 1.98 V with high passives.
