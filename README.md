@@ -66,6 +66,51 @@ Figures from `signoff run signoff/potis.toml, run on 2026-12-23 on the tree of t
 
 The plot is drawn by tools/plot_response.py from the same run's filter bench.
 
+Every filter figure is taken with the OTA drawn and extracted (capacitance only) and every
+other block as its schematic with estimated wire loads. The rows that still miss are these,
+and each stands in signoff/pending with its reason:
+
+- Rejection at 50 MHz misses 38 dB at the slow corners. The drawn OTA costs about 1.5 dB
+  against its schematic, and after calibration the OTA's GBW over w0 falls as 1/(Rs Cc) with
+  high passives. Meeting it needs about a quarter more output current, which the 12 mW limit
+  does not hold. The attempts are in doc/failures.md.
+- Rejection with the bank one code above the found one (a row of our own) misses with it.
+- Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
+- The model of errors, noise and distortion is not built yet, so model_f3db is not measured.
+
+Input impedance is read as half the differential impedance, the per-side figure of the
+thesis (chapter III, section 3.2). The zin bench prints the full differential reading beside
+it (zin_diff_lf_ohm, zin_diff_peak_ohm), which is twice the figure in the table.
+
+## Power
+
+Supply current by block at tt, from the power-split bench (`make blocks`, run
+`signoff sim sweeps/blocks.toml power_split --corner tt` on commit 02c3596, extracted OTA,
+code 16, calibration idle):
+
+| block | supply | current |
+|---|---|---|
+| buffer (potis_cgbuf) | vddch | 0.891 mA |
+| OTA (potis_ota) | vddch | 2.338 mA |
+| bias (potis_bias) | vdd | 0.073 mA |
+| Q channel's bias loads | vdd | 0.020 mA |
+| replica, powered down | vdd | 0.03 uA |
+| comparator, clock stopped | vdd | under 1 nA |
+
+I and Q together draw vdd (2 I(vddch) + I(vdd)) = 11.79 mW there. The power row is judged
+on the chain bench, with a tone and a blocker present, which reads a little higher.
+
+## Layout
+
+The OTA with its CMFB is drawn by layout/potis_ota.tcl from the kit's device generators, in
+one cell potis_ota of 87130 um2 (`signoff run signoff/ota.toml`). The input pair is
+common-centroid with dummies, the load and tail mirrors are interdigitated, and the Miller
+capacitors, nulling resistors and pair halves are mirrored about one axis, with the signal
+pairs' trunks in a corridor on that axis. `make layout` writes the GDS under build/, and
+`make layout-png` draws the picture below with KLayout.
+
+![potis_ota layout](doc/potis_ota_layout.png)
+
 ## Calibration
 
 The filter banks are C(code) = 0.62 Cnom + code x 0.025 Cnom, so the code spans 0.62 to
@@ -75,7 +120,7 @@ crossed zero by then. Each bit takes eight cycles:
 
 | cycles | replica | purpose |
 |---|---|---|
-| 2 | reset | OTA held as a follower; each bank precharged plate to plate to vref/2 from vcm and the references |
+| 2 | reset | OTA held as a follower; each bank holds a reference on its top plate and the OTA input on its bottom plate, so the offset is stored |
 | 4 | integrate | the ramp runs from -vref towards zero and crosses it at Rrep Crep, whatever the OTA offset |
 | 1 | compare | the StrongARM strobes at the end of the window |
 | 1 | decide | the bit stays when the ramp had crossed, because the replica was still too small |
@@ -93,12 +138,12 @@ settled before the search starts. The benches release it at that minimum.
 
 | cell | source | content |
 |---|---|---|
-| potis_cgbuf | xschem/potis_cgbuf.sch | gm-boosted common-gate buffer, Cin with damping resistor, output CMFB |
-| potis_ota | xschem/potis_ota.sch | fully differential two-stage Miller OTA with class-AB output and CMFB |
+| potis_cgbuf | xschem/potis_cgbuf.sch | gm-boosted common-gate buffer, 5 pF Cin with a damping resistor, output CMFB |
+| potis_ota | xschem/potis_ota.sch, layout/potis_ota.tcl | fully differential two-stage Miller OTA with class-AB output, degenerated first-stage loads and a CMFB with a slow path that holds the whole load current |
 | potis_ota_rep | xschem/potis_ota_rep.sch | the replica's copy of the OTA, with a 5 pF Miller capacitor for near unity feedback |
-| potis_bias | xschem/potis_bias.sch | constant-gm bias with start-up leg, mirrors and CM reference dividers |
+| potis_bias | xschem/potis_bias.sch | constant-gm core of pfet_01v8_lvt, ratio 4, Rs of 34 filter resistor units, start-up leg, mirrors and CM reference dividers |
 | potis_comp | xschem/potis_comp.sch | StrongARM comparator with PMOS input pair and NAND SR latch |
-| potis_capbank_c1, _c2, _cf, _rep | xschem/potis_capbank_*.sch | fixed MIM part plus five binary MIM units with NMOS switches on the low-swing side |
+| potis_capbank_c1, _c2, _cf, _rep | xschem/potis_capbank_*.sch | fixed MIM part plus five binary MIM units, each with an nfet_01v8_lvt switch on the low-swing side, gate fed through 50 kohm |
 | potis_zx, potis_channel, potis_replica, potis | spice/*.spice | hand-written levels above the leaf cells |
 | cal_sar | rtl/cal_sar.sv | the search, run in ngspice through d_cosim under Icarus |
 
@@ -122,23 +167,31 @@ The schematics of the regular cells are typed out by the scripts beside them
 
 ## Use
 
-The tools that the project needs are on the machine: ngspice with d_cosim, xschem, Icarus
-Verilog, Python 3.11 with numpy, scipy, pytest and matplotlib, the SKY130 kit under
-PDK_ROOT, OpenROAD with ORFS for the logic, and `signoff`, the sign-off command. Only a
-last line of SIGNOFF PASS from `signoff run` is signed off. A run that ends in SIGNOFF OPEN
-has failed only on the rows listed in signoff/pending.
+The tools that the project needs are on the machine: ngspice with d_cosim, xschem, Magic,
+Netgen and KLayout, Icarus Verilog, the SKY130 kit under PDK_ROOT, OpenROAD with ORFS for
+the logic, Python 3.11, and `signoff`, the sign-off command. The Python packages are in
+requirements.txt and install with `python3 -m pip install -r requirements.txt`. Every
+package that the specification names is served here. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. A run that ends in SIGNOFF OPEN has failed only on the rows
+listed in signoff/pending.
 
-- `make sim` builds the netlists and the logic and runs the whole chain at tt.
+- `make sim` builds the netlists, the layout and the logic, then runs the whole chain at tt
+  and prints its figures, the found code among them.
 - `make test` runs the unit tests, then `signoff run` on each configuration in signoff/,
   and prints signoff/pending.
-
-Every package that the specification names is served here.
+- `make blocks` splits the noise by block at tt and ss_hot and the supply current by block
+  at tt (doc/noise.md). `make crossings` runs the block benches at the crossings of the
+  specification's ranges (doc/crossings.md). Neither runs in CI.
 
 ## Verification
 
 The configuration signoff/potis.toml includes the locked limits unchanged and adds the
-benches, the cells, one row of the project's own (rejection in every mismatch sample) and the
-planted faults. The benches are:
+benches, the cells, the drawn OTA's layout with parasitics, the planted faults and rows of
+the project's own: rejection in every mismatch sample and with the bank one code high,
+gm Rs of the bias (1.06 to 1.29), Ron C of the bank switches (at most 0.2 ns), and the
+common mode of the filter and replica OTAs (within 20 mV of vcmo from any start).
+signoff/ota.toml judges the drawn OTA alone: DRC, LVS, extraction and its differential loop
+in the filter's Zx network. The benches are:
 
 | bench | kind | what it does |
 |---|---|---|
@@ -147,12 +200,14 @@ planted faults. The benches are:
 | chain | deck and potis.chain_post | power-up, calibration, a 1 MHz tone with a 50 MHz blocker, supply currents after done |
 | loops | command, potis.loops_bench | voltage and current injection at one break per loop, in copies of the netlists |
 | startup | deck | the bias after supply ramps of 1 us and 100 us |
+| bias | deck | gm Rs of the constant-gm core and every output current |
+| bank | deck | Ron C of every switch of every bank at its DC level, Cf also 0.2 V above |
+| ota_cm | deck | output common mode of the filter and replica OTAs after a supply ramp and from both rails |
+| ota_loops | deck, in signoff/ota.toml | the extracted OTA's differential loop in the Zx network at code 16 |
 | logic | command, potis.logic_bench | the Icarus bench of the search, which also fails on any unknown output after reset |
 | flow | command, potis.flow_bench | the search through the stock ORFS flow on sky130hd, timed at the slow and fast corners with a 5% derate |
 
-The block benches in benches/blocks/ characterize each leaf cell alone. `make crossings`
-runs the filter, zin, loops and startup benches at the crossings of the specification's
-ranges, outside CI; its last results and what failed there are in doc/crossings.md.
+The block benches in benches/blocks/ characterize each leaf cell alone.
 
 The noise of the clocked parts is not simulated: ngspice has no periodic noise analysis,
 and the noise figure is the channel's .noise with the calibration idle after done.
