@@ -1,11 +1,10 @@
 """The filter bench: calibrate on transistors, then AC and noise of the channel at the found code."""
 
-import sys
 
 import numpy as np
 
 from potis import measure
-from potis.spice import Corner, SimulationError, cosim_model, read_columns, run
+from potis.spice import Corner, SimulationError, cosim_model, read_columns, run, run_bench
 
 CLOCK_HZ = 10e6
 VREF = 0.4
@@ -142,8 +141,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"filter bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "filter bench")

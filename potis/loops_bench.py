@@ -5,15 +5,13 @@ pins of one instance, and two AC runs give the loop gain and its phase margin.
 """
 
 import re
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from potis import measure
 from potis.filter_bench import CORE, MIXER, VREF, held_logic, references, supplies
-from potis.spice import ROOT, Corner, SimulationError, read_columns, run
+from potis.spice import ROOT, Corner, SimulationError, read_columns, run, run_bench
 
 LEVELS = ["potis_units", "potis_zx", "potis_channel", "potis_replica", "potis"]
 
@@ -178,8 +176,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"loops bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loops bench")

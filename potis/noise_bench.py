@@ -1,10 +1,9 @@
 """The noise-share bench: calibrate, then the IP's input-referred noise split by block and device."""
 
-import sys
 
 from potis import measure
 from potis.filter_bench import CORE, MIXER, calibrate, held_logic, references, supplies
-from potis.spice import Corner, SimulationError, run
+from potis.spice import Corner, SimulationError, run, run_bench
 
 TOP_DEVICES = 12
 
@@ -40,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"noise-share bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "noise-share bench")

@@ -1,12 +1,11 @@
 """The power-split bench: supply current of each block after calibration, and the I/Q power it adds up to."""
 
 import re
-import sys
 
 from potis import measure
 from potis.filter_bench import CORE, MIXER, held_logic, references, supplies
 from potis.loops_bench import LEVELS, add_lines, rewire
-from potis.spice import ROOT, Corner, SimulationError, read_columns, run
+from potis.spice import ROOT, Corner, read_columns, run, run_bench
 
 CODE = 16
 SETTLE_S = 3e-6
@@ -58,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"power-split bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "power-split bench")

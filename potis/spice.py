@@ -3,9 +3,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+from potis.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
@@ -78,3 +81,12 @@ def read_columns(path, count):
     if data.shape[1] != 2 * count or data.shape[0] < 2:
         raise SimulationError(f"{path} has {data.shape[1]} columns where {2 * count} were written")
     return [data[:, 0]] + [data[:, 2 * n + 1] for n in range(count)]
+
+
+def run_bench(main, name):
+    """Run a command bench's main, and exit non-zero with one line when a simulation or a measure fails."""
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
