@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from potis import chain_post
-from potis.spice import Corner, SimulationError, read_columns
+from potis.spice import Corner, SimulationError, read_columns, run_bench
 
 
 def test_columns_are_read_in_order(tmp_path):
@@ -58,3 +58,13 @@ def test_chain_fails_when_calibration_never_finishes(tmp_path):
     np.savetxt(tmp_path / "chain.txt", np.column_stack([time, zeros] * 9))
     with pytest.raises(SimulationError):
         chain_post.figures(tmp_path, 1.8)
+
+
+def test_a_bench_that_fails_exits_non_zero(capsys):
+    def broken():
+        raise SimulationError("no result")
+
+    with pytest.raises(SystemExit) as stop:
+        run_bench(broken, "some bench")
+    assert stop.value.code == 1
+    assert "some bench failed: no result" in capsys.readouterr().err
