@@ -200,7 +200,7 @@ corners named.
      - Power at tt read 12.05 mW for I and Q: the constant-gm bias gives 20.8 uA at tt where
        the mirrors were sized for 20 uA.
      - Blocks power
-     - The OTA's bias branches were trimmed; 11.78 mW on the chain bench.
+     - The OTA's bias branches were trimmed; 11.80 mW on the chain bench with the drawn OTA.
      - ``chain`` p_iq_mw at tt; ``power_split`` (``make blocks``) gives each block's current.
    * - C2
      - With the new CMFB the CM margin read 414 to 434 degrees: the break at the CMFB gate left
