@@ -69,7 +69,10 @@ Figures from `signoff run signoff/potis.toml, run by .ci/run in a clean clone of
 
 ![Calibrated transimpedance at each corner](doc/response.png)
 
-The plot is drawn by tools/plot_response.py from the same run's filter bench.
+The plot is drawn by tools/plot_response.py from the same run's filter bench. Note that above
+about 100 MHz the transimpedance rises again, to 42 to 46 dBohm near 0.5 GHz, because the OTA
+runs out of gain and Zx no longer shorts X. No row covers it, and it is listed in
+signoff/pending.
 
 Every filter figure is taken with the OTA drawn and extracted (capacitance only) and every
 other block as its schematic with estimated wire loads. The rows that still miss are these,
