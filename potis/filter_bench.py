@@ -1,6 +1,5 @@
 """The filter bench: calibrate on transistors, then AC and noise of the channel at the found code."""
 
-
 import numpy as np
 
 from potis import measure

@@ -95,17 +95,23 @@ def add_lines(text, cell, lines):
     return text[:end] + "\n".join(lines) + "\n" + text[end:]
 
 
+def flat_circuit(corner):
+    """The cells and the SPICE levels as one text, without their own includes, for a copy to change."""
+    text = "\n".join([corner.netlist.read_text()] + [(ROOT / "spice" / f"{level}.spice").read_text() for level in LEVELS])
+    return re.sub(r"(?im)^\.include .*$", "", text)
+
+
 def broken_circuit(corner, loop):
     """The cells and the SPICE levels with the loop's break and its two injection sources."""
-    text = "\n".join([corner.netlist.read_text()] + [(ROOT / "spice" / f"{level}.spice").read_text() for level in LEVELS])
-    text = re.sub(r"(?im)^\.include .*$", "", text)
+    text = flat_circuit(corner)
     probes = []
     for number, (net, sign) in enumerate(zip(loop.nets, loop.signs)):
         moved = f"{net}_moved"
         if loop.instances == DRIVERS:
             text = rewire_drivers(text, loop.cell, net, moved)
-        for instance in () if loop.instances == DRIVERS else loop.instances:
-            text = rewire(text, loop.cell, instance, net, moved)
+        else:
+            for instance in loop.instances:
+                text = rewire(text, loop.cell, instance, net, moved)
         driven, forward = (moved, net) if loop.instance_drives else (net, moved)
         probes += [f"vtian{number} {forward} {driven} dc 0 ac {{{sign}*vinj}}", f"itian{number} 0 {driven} dc 0 ac {{{sign}*iinj}}"]
         # A port of the cell has no node of its own name inside it, so both sides are read

@@ -1,6 +1,5 @@
 """The noise-share bench: calibrate, then the IP's input-referred noise split by block and device."""
 
-
 from potis import measure
 from potis.filter_bench import CORE, MIXER, calibrate, held_logic, references, supplies
 from potis.spice import Corner, SimulationError, run, run_bench

@@ -1,32 +1,29 @@
 """The power-split bench: supply current of each block after calibration, and the I/Q power it adds up to."""
 
-import re
-
 from potis import measure
 from potis.filter_bench import CORE, MIXER, held_logic, references, supplies
-from potis.loops_bench import LEVELS, add_lines, rewire
-from potis.spice import ROOT, Corner, read_columns, run, run_bench
+from potis.loops_bench import add_lines, flat_circuit, rewire
+from potis.spice import Corner, read_columns, run, run_bench
 
 CODE = 16
 SETTLE_S = 3e-6
 WINDOW_S = 1e-6
 
-# block: (subcircuit, instance, its supply net)
+# block: (subcircuit, its instance path from the deck's top, the block's instance, its supply net)
 BLOCKS = {
-    "buffer": ("potis_channel", "xbuf", "vdd"),
-    "ota": ("potis_zx", "xamp", "vdd"),
-    "bias": ("potis_core", "xbias", "vdd"),
-    "q_bias_loads": ("potis_core", "xq", "vdd"),
-    "replica": ("potis_core", "xrep", "vdd"),
-    "comparator": ("potis_core", "xcomp", "vdd"),
+    "buffer": ("potis_channel", "xcore.xch", "xbuf", "vdd"),
+    "ota": ("potis_zx", "xcore.xch.xzx", "xamp", "vdd"),
+    "bias": ("potis_core", "xcore", "xbias", "vdd"),
+    "q_bias_loads": ("potis_core", "xcore", "xq", "vdd"),
+    "replica": ("potis_core", "xcore", "xrep", "vdd"),
+    "comparator": ("potis_core", "xcore", "xcomp", "vdd"),
 }
 
 
 def metered_circuit(corner):
     """The cells and the SPICE levels with an ammeter in the supply pin of every block."""
-    text = "\n".join([corner.netlist.read_text()] + [(ROOT / "spice" / f"{level}.spice").read_text() for level in LEVELS])
-    text = re.sub(r"(?im)^\.include .*$", "", text)
-    for block, (cell, instance, net) in BLOCKS.items():
+    text = flat_circuit(corner)
+    for block, (cell, _, instance, net) in BLOCKS.items():
         text = rewire(text, cell, instance, net, f"{net}_{block}")
         text = add_lines(text, cell, [f"vmeter_{block} {net} {net}_{block} 0"])
     return text
@@ -36,8 +33,7 @@ def main():
     corner = Corner()
     circuit = corner.folder / "metered.spice"
     circuit.write_text(metered_circuit(corner))
-    paths = {"buffer": "xcore.xch", "ota": "xcore.xch.xzx"}
-    meters = [f"i(v.{paths.get(block, 'xcore')}.vmeter_{block})" for block in BLOCKS]
+    meters = [f"i(v.{path}.vmeter_{block})" for block, (_, path, _, _) in BLOCKS.items()]
     body = [supplies(corner.vdd), MIXER.format(noisy=0, drive=0), references(corner.vdd),
             *held_logic(CODE, corner.vdd), CORE,
             # The operating point leaves the comparator's latch balanced and drawing current,
