@@ -6,10 +6,12 @@
 .include potis_replica.spice
 
 * Q CHANNEL BIAS LOADS
-* The Q channel's buffer and OTA bias diodes, so the shared bias sees both channels.
+* The Q channel's buffer and OTA reference devices, the same as the I channel's, so the shared
+* bias sees both channels.
 .subckt potis_q_loads vdd vss ibb ibo
-xmb ibb ibb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb ibb ibb rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb vss rb vss sky130_fd_pr__res_high_po w=1 l=40.37
+xmo ibo ibo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
 * LOGIC LINE DRIVER
