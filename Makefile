@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_CELLS := potis_bias potis_cgbuf potis_capbank_c1 potis_capbank_c2 potis_capbank_cf
 
-.PHONY: all kit netlists schematics rtl layout layout-png sim test unit signoff pending crossings blocks clean
+.PHONY: all kit netlists schematics rtl layout layout-png sim test unit signoff pending crossings blocks records clean
 
 all: netlists rtl layout
 
@@ -97,6 +97,22 @@ blocks: all
 			--out build/blocks/noise_$$corner || exit 1; \
 	done
 	signoff sim sweeps/blocks.toml power_split --corner tt --samples 0 --out build/blocks/power_tt
+
+# RECORDS
+# Run outside CI: the filter with the X nodes' own capacitance cancelled at tt and ss_hot,
+# and calibration with the reference pair's common mode and span moved at the slow-cold
+# and fast-cold corners. Each run leaves its log under build/records, failures too;
+# `make -j4 records` runs the four at once.
+RECORDS := no_parasitic.tt no_parasitic.ss_hot reference.ss_cold reference.ff_cold
+
+records: $(RECORDS:%=build/records/%.log)
+	@for run in $(RECORDS); do echo "== $$run"; cat build/records/$$run.log; done
+	@! grep -l '^exit [1-9]' $^
+
+build/records/%.log: all
+	mkdir -p build/records
+	signoff sim sweeps/records.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+		--out build/records/$* >$@ 2>&1; echo "exit $$?" >>$@
 
 # TESTS AND SIGN-OFF
 unit: all

@@ -34,18 +34,19 @@ rrefn vrefns vrefn 50
 """
 
 
-def references(vdd, span=VREF):
-    middle = 0.306 * vdd
+def references(vdd, span=VREF, middle=None):
+    """The reference pair around middle, by default the level that vcmo takes from the supply."""
+    middle = 0.306 * vdd if middle is None else middle
     return REFERENCES.format(refp=middle + span / 2, refn=middle - span / 2)
 
 
-def calibrate(corner):
+def calibrate(corner, span=VREF, middle=None, name="calibrate"):
     """Power up, release rst_n, let the search run; return the code and the cycles to done."""
     body = "\n".join([
         cosim_model(corner.folder),
         supplies(corner.vdd, RAMP_S),
         MIXER.format(noisy=0, drive=1),
-        references(corner.vdd),
+        references(corner.vdd, span, middle),
         f"vclk clks 0 pulse 0 {corner.vdd} {0.5 / CLOCK_HZ} 1n 1n {0.5 / CLOCK_HZ - 1e-9} {1 / CLOCK_HZ}",
         "rclk clks clk 50",
         f"vrst rsts 0 pwl 0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {corner.vdd}",
@@ -55,11 +56,11 @@ def calibrate(corner):
         "set num_threads=1",
         "save v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.lstrobe)",
         f"tran 0.5n {STOP_S} 0 0.5n",
-        "wrdata calibrate.txt v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.lstrobe)",
+        f"wrdata {name}.txt v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.lstrobe)",
         ".endc",
     ])
-    run(corner, "calibrate", body)
-    time, clock, reset, done, *lines, strobe = read_columns(corner.folder / "calibrate.txt", 9)
+    run(corner, name, body)
+    time, clock, reset, done, *lines, strobe = read_columns(corner.folder / f"{name}.txt", 9)
     half = corner.vdd / 2
     strobes = measure.rising_edges(time, strobe, half)
     if strobes.size != CODE_BITS or np.any(np.abs(np.diff(strobes) - 8 / CLOCK_HZ) > 2e-9):
