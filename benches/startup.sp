@@ -27,6 +27,7 @@ xlrep drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.
 set num_threads=1
 save vdd vmbuf#branch vmbufq#branch vmota#branch vmotaq#branch vmrep#branch
 run
+wrdata startup.txt v(vdd) i(vmbuf) i(vmbufq) i(vmota) i(vmotaq) i(vmrep)
 
 let tend = time[length(time) - 1]
 let tlate = tend - 2u

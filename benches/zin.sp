@@ -30,6 +30,7 @@ set num_threads=1
 save v(inp) v(inn)
 ac dec 40 10k 1g
 let zin = mag(v(inp) - v(inn)) / 2
+wrdata zin.txt zin
 meas ac zin_lf_ohm find zin at=100k
 meas ac zin_peak_ohm max zin from=100k to=100meg
 meas ac zin_peak_1g_ohm max zin from=100k to=1g

@@ -149,20 +149,26 @@ def body(corner, loop):
     return "\n".join(deck), columns
 
 
-def margin(corner, loop):
-    text, columns = body(corner, loop)
-    circuit = corner.folder / f"{loop.name}.spice"
-    circuit.write_text(broken_circuit(corner, loop))
-    run(corner, loop.name, text, circuit=circuit)
-    scale, *data = read_columns(corner.folder / f"{loop.name}.txt", len(columns))
-    values = dict(zip(columns, data))
+def read_gain(folder, loop):
+    """Frequency and loop gain from the two AC runs that a loop's deck wrote into folder."""
     count = len(loop.nets)
+    columns = [f"{part}_{kind}{number}" for part in ("real", "imag") for number in range(count) for kind in ("vd", "vf", "if")]
+    scale, *data = read_columns(folder / f"{loop.name}.txt", len(columns))
+    values = dict(zip(columns, data))
 
     def combined(kind):
         parts = [values[f"real_{kind}{n}"] + 1j * values[f"imag_{kind}{n}"] for n in range(count)]
         return sum(sign * part for sign, part in zip(loop.signs, parts)) / count
 
-    gain = measure.loop_gain(combined("vd"), combined("vf"), combined("if"))
+    return scale, measure.loop_gain(combined("vd"), combined("vf"), combined("if"))
+
+
+def margin(corner, loop):
+    text, _ = body(corner, loop)
+    circuit = corner.folder / f"{loop.name}.spice"
+    circuit.write_text(broken_circuit(corner, loop))
+    run(corner, loop.name, text, circuit=circuit)
+    scale, gain = read_gain(corner.folder, loop)
     return measure.phase_margin(scale, gain), 20 * np.log10(abs(gain[0]))
 
 
