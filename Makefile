@@ -8,18 +8,13 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_CELLS := potis_bias potis_cgbuf potis_capbank_c1 potis_capbank_c2 potis_capbank_cf
 
-.PHONY: all kit netlists schematics rtl layout layout-png sim test unit signoff pending crossings blocks clean
+.PHONY: all kit netlists rtl layout layout-png sim test unit signoff pending crossings blocks clean
 
 all: netlists rtl layout
 
 # KIT
 kit:
 	@test -f $(XSCHEMRC) || { echo "The SKY130 kit was not found: set PDK_ROOT to the folder that holds sky130A (now $(PDK_ROOT))."; exit 1; }
-
-# SCHEMATICS
-# Regular cells are typed out by their generators; the committed .sch must match.
-schematics:
-	cd xschem && for script in gen_*.py; do $(PYTHON) $$script; done
 
 # NETLISTS
 netlists: $(NETLISTS) $(BENCH_CELLS:%=build/bench/%.spice)
