@@ -27,6 +27,9 @@ build/xschem/%.spice: xschem/%.sch | kit build/xschem/.home
 build/xschem/.home:
 	mkdir -p $@/.xschem
 
+# A symbol beside a sheet sets the order of the cell's .subckt ports.
+$(patsubst xschem/%.sym,build/xschem/%.spice,$(wildcard xschem/*.sym)): build/xschem/%.spice: xschem/%.sym
+
 # BENCH COPIES
 # The drawn OTA's bench includes the other cells' schematic netlists itself, with live
 # .subckt lines; signoff reads the commented form that xschem writes.
