@@ -8,18 +8,13 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_CELLS := potis_bias potis_cgbuf potis_capbank_c1 potis_capbank_c2 potis_capbank_cf
 
-.PHONY: all kit netlists schematics rtl layout layout-png sim test unit signoff pending crossings blocks records clean
+.PHONY: all kit netlists rtl layout layout-png sim test unit signoff pending crossings blocks records clean
 
 all: netlists rtl layout
 
 # KIT
 kit:
 	@test -f $(XSCHEMRC) || { echo "The SKY130 kit was not found: set PDK_ROOT to the folder that holds sky130A (now $(PDK_ROOT))."; exit 1; }
-
-# SCHEMATICS
-# Regular cells are typed out by their generators; the committed .sch must match.
-schematics:
-	cd xschem && for script in gen_*.py; do $(PYTHON) $$script; done
 
 # NETLISTS
 netlists: $(NETLISTS) $(BENCH_CELLS:%=build/bench/%.spice)
@@ -31,6 +26,9 @@ build/xschem/%.spice: xschem/%.sch | kit build/xschem/.home
 
 build/xschem/.home:
 	mkdir -p $@/.xschem
+
+# A symbol beside a sheet sets the order of the cell's .subckt ports.
+$(patsubst xschem/%.sym,build/xschem/%.spice,$(wildcard xschem/*.sym)): build/xschem/%.spice: xschem/%.sym
 
 # BENCH COPIES
 # The drawn OTA's bench includes the other cells' schematic netlists itself, with live
