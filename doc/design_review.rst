@@ -26,7 +26,9 @@ First round
      - Rrep is 109 units where 100.5 would be ideal, a predistortion set on the tt filter bench.
        X parasitic held near 1 pF and OTA gain at 60 dB or more, so the pull changes little over corners.
      - ``filter`` prints f3db at the found code and at the best code nearby (``f3db_best_mhz``,
-       ``best_code``) at every corner. The run with the X parasitic removed is not built yet.
+       ``best_code``) at every corner. ``make records`` cancels the X node's own 0.33 to
+       0.35 pF at tt and ss_hot: it pulls the corner by 0.8 and 1.1%, so most of the
+       predistortion covers the OTA (doc/records.md).
    * - R2
      - A search that keeps a bit while the replica is too small truncates, so the code errs by
        0 to +1 LSB, 7 to 8% in the worst case.
@@ -41,8 +43,9 @@ First round
      - Blocks f3db
      - One comparator pair decides the sign of outp - outn. The banks are precharged plate to
        plate from vcm and the references (see S4), and vref is taken around vcmo.
-     - The calibration transients with the reference common mode at 0.50, 0.55 and 0.60 V are
-       not built yet.
+     - ``make records`` calibrates at ss_cold 1.62 V and ff_cold 1.98 V with the reference
+       common mode at 0.50, 0.55 and 0.60 V and vref at 0.2 and 0.4 V. The code moves by one
+       at 0.60 V and 0.4 V at both corners (doc/records.md); the cause is listed with C3.
    * - R4
      - A Miller OTA at 0.9 GHz and 21 to 25 mS reaches only 36.6 to 37.9 dB at 50 MHz.
      - Blocks rej50
@@ -238,7 +241,9 @@ corners named.
    * - C7
      - The Q channel's bias loads are standard-Vt diodes where the channel's references are lvt.
      - None (the current error is small)
-     - Not fixed; listed in pending.
+     - The Q loads are now the I channel's own reference devices (an nfet_01v8_lvt diode over
+       its degeneration resistor, and a pfet_01v8_lvt diode). Their nodes sit within 0.5 mV of
+       the I channel's references at tt in an operating-point run.
      - ``power_split`` i_q_bias_loads_ma.
    * - C8
      - The README's table named a run that predates ff_hot and the current circuit.

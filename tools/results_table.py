@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from the values of a finished signoff run."""
+"""Writes the results tables of the datasheet and the README from the values of a finished signoff run."""
 
 import csv
 import sys
@@ -64,15 +64,44 @@ def table(values_csv, corners, rows, run_name, source):
     return "\n".join(lines)
 
 
+def short_table(values_csv, rows, run_name, source):
+    """The specification's binding rows with the span of their figures over corners and samples."""
+    found = {}
+    with open(values_csv) as handle:
+        for entry in csv.DictReader(handle):
+            found.setdefault(entry["row"], []).append(float(entry["value"]))
+    lines = [START, "", f"Figures from `{run_name}`, {source}, over every corner and mismatch sample that a row "
+             "judges. The datasheet gives each corner.", "", "| row | limit | figures | met |", "|---|---|---|---|"]
+    for name, row in rows.items():
+        if row.get("stretch"):
+            continue
+        bound = " ".join(part for part in (f">= {row['min']:g}" if "min" in row else "",
+                                           f"<= {row['max']:g}" if "max" in row else "") if part)
+        numbers = found.get(name, [])
+        if not numbers:
+            lines.append(f"| {name} | {bound} {row.get('unit', '')} | not measured | no |")
+            continue
+        span = f"{min(numbers):.4g}" if min(numbers) == max(numbers) else f"{min(numbers):.4g} to {max(numbers):.4g}"
+        met = "no" if any(missed(row, number) for number in numbers) else "yes"
+        lines.append(f"| {name} | {bound} {row.get('unit', '')} | {span} | {met} |")
+    lines += ["", STOP]
+    return "\n".join(lines)
+
+
+def replace_between(path, text):
+    head, rest = path.read_text().split(START, 1)
+    path.write_text(head + text + rest.split(STOP, 1)[1])
+
+
 def main():
     run_folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/potis"
     run_name = sys.argv[2] if len(sys.argv) > 2 else "signoff run signoff/potis.toml"
     source = sys.argv[3] if len(sys.argv) > 3 else "on the schematic"
+    values = run_folder / "spec/values.csv"
     corners, rows = read_config(ROOT / "signoff/potis.toml")
-    text = table(run_folder / "spec/values.csv", corners, rows, run_name, source)
-    readme = ROOT / "README.md"
-    head, rest = readme.read_text().split(START, 1)
-    readme.write_text(head + text + rest.split(STOP, 1)[1])
+    _, specification = read_config(ROOT / "signoff/potis.limits.toml")
+    replace_between(ROOT / "doc/datasheet.md", table(values, corners, rows, run_name, source))
+    replace_between(ROOT / "README.md", short_table(values, specification, run_name, source))
 
 
 if __name__ == "__main__":

@@ -69,7 +69,8 @@ Figures from `signoff run signoff/potis.toml, run by .ci/run in a clean clone of
 
 ![Calibrated transimpedance at each corner](doc/response.png)
 
-The plot is drawn by tools/plot_response.py from the same run's filter bench. Note that above
+The plot is drawn by tools/plot_datasheet.py from the same run's filter bench, with the
+datasheet's other curves. Note that above
 about 100 MHz the transimpedance rises again, to 42 to 46 dBohm near 0.5 GHz, because the OTA
 runs out of gain and Zx no longer shorts X. No row covers it, and it is listed in
 signoff/pending.
@@ -165,8 +166,8 @@ settled before the search starts. The benches release it at that minimum.
 | potis_zx, potis_channel, potis_replica, potis | spice/*.spice | hand-written levels above the leaf cells |
 | cal_sar | rtl/cal_sar.sv | the search, run in ngspice through d_cosim under Icarus |
 
-The schematics of the regular cells are typed out by the scripts beside them
-(xschem/gen_*.py); `make schematics` writes them again.
+Each leaf cell is a schematic drawn in xschem, with a symbol beside it and the reason for
+each size written next to the device.
 
 ## Pins
 
