@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH_CELLS := potis_bias potis_cgbuf potis_capbank_c1 potis_capbank_c2 potis_capbank_cf
 
-.PHONY: all kit netlists schematics rtl layout layout-png sim test unit signoff pending crossings blocks clean
+.PHONY: all kit netlists schematics rtl layout layout-png sim test unit signoff pending crossings blocks buffer-fit clean
 
 all: netlists rtl layout
 
@@ -97,6 +97,22 @@ blocks: all
 			--out build/blocks/noise_$$corner || exit 1; \
 	done
 	signoff sim sweeps/blocks.toml power_split --corner tt --samples 0 --out build/blocks/power_tt
+
+# BUFFER FIT
+# Run outside CI: the buffer's transfer over +/-200 uA at every corner, with its quiescent
+# main branch, fit, IM3 and clip, collected in build/buffer_fit/summary.txt, failures included.
+BUFFER_FIT_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+buffer-fit: all
+	mkdir -p build/buffer_fit
+	rm -f build/buffer_fit/summary.txt
+	for corner in $(BUFFER_FIT_CORNERS); do \
+		signoff sim sweeps/buffer_fit.toml buffer_fit --corner $$corner --samples 0 \
+			--out build/buffer_fit/$$corner >build/buffer_fit/$$corner.log 2>&1; \
+		echo "$$corner: exit $$?, $$(tr '\n' ' ' <build/buffer_fit/$$corner/spec/buffer_fit/$$corner/command.log)" \
+			>>build/buffer_fit/summary.txt; \
+	done
+	cat build/buffer_fit/summary.txt
 
 # TESTS AND SIGN-OFF
 unit: all
