@@ -44,8 +44,9 @@ BANKS = {
 }
 
 
-def code_sources(code, vdd, prefix="d"):
-    return [f"v{prefix}{bit} {prefix}{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(CODE_BITS)]
+def code_sources(code, vdd):
+    """The code lines d0 to d4 held by the bench."""
+    return [f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(CODE_BITS)]
 
 
 def figure(text, name):
