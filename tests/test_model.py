@@ -180,6 +180,16 @@ def test_transfer_fit_recovers_a_cubic():
     assert worst < 1e-9
 
 
+@pytest.mark.parametrize("where", [0, -1])
+def test_transfer_fit_reports_its_worst_point_at_either_end(where):
+    current = np.linspace(-200e-6, 200e-6, 201)
+    out = current.copy()
+    out[where] += 1e-6
+    _, order, worst = model.fit_transfer(current, out, 200e-6, orders=[3])
+    assert order == 3
+    assert 0.5e-6 / 200e-6 < worst < 1e-6 / 200e-6
+
+
 def test_transfer_fit_rises_in_order_for_a_clip():
     current = np.linspace(-200e-6, 200e-6, 201)
     _, order, worst = model.fit_transfer(current, np.clip(current, -150e-6, 150e-6), 200e-6)
