@@ -126,7 +126,9 @@ Second round
      - Two 100 uA tones drive a 0.2 mA buffer branch to cut-off at the beat peaks.
      - Blocks im3
      - The buffer's main branch carries 0.3 mA a side.
-     - The model's buffer fit over +/-200 uA is not built yet.
+     - ``make buffer-fit`` fits the buffer's transfer over +/-200 uA at every corner and the
+       model bench prints im3_dbc (doc/model.md). The branch carries 266 to 397 uA except at
+       ss_cold, where 182 uA clips at 186 uA of drive and IM3 is -40.7 dBc (see C6).
 
 Review of the first build
 -------------------------
@@ -236,8 +238,9 @@ corners named.
      - At ss_cold the buffer's main branch carries 182 uA, and two 100 uA-peak tones cut it off
        at their peaks (IM3 -48.9 dBc on transistors at code 16).
      - None for a binding row (IM3 is a stretch row of the model)
-     - Not fixed; it conflicts with the power limit. The model's buffer fit must show it.
-     - ``run_s5_buffer_fit`` in pending.
+     - Not fixed; it conflicts with the power limit. The model's buffer fit shows it.
+     - ``model`` im3_dbc at every corner (-40.7 dBc at ss_cold, -67 to -77 dBc elsewhere);
+       ``make buffer-fit`` (doc/model.md).
    * - C7
      - The Q channel's bias loads are standard-Vt diodes where the channel's references are lvt.
      - None (the current error is small)

@@ -224,3 +224,29 @@ ff_hot (1.62 V, low passives) the T-network's resistors carry about 40% of the n
 the buffer 31%, and the OTA's share could fall to zero without meeting 30 nA there. The
 T-network's share falls only with another a1, which changes R, C1 and Cf together. The row
 stays unmet.
+
+## Buffer clips at ss_cold
+
+At ss_cold the buffer's main branch carries 182 uA a side. Two 100 uA-peak tones reach 200 uA
+at their common peaks, M1 of one half cuts off at 186 uA of Norton current, and the model's
+IM3 is -40.7 dBc against the stretch row's -60 dBc. The other corners carry 266 to 397 uA and
+give -67 to -77 dBc. The branch current falls with the bias at the slow cold corner, and more
+current there costs power that the 12 mW limit does not hold. Not fixed, and the stretch row
+gates nothing (doc/model.md).
+
+## First IM3 fit missed the clip
+
+The first fit of the buffer's transfer was taken against the current entering the buffer.
+That current never exceeds about 182 uA at ss_cold, because the excess flows into the mixer's
+2 kohm, so the polynomial extrapolated smoothly and gave -69 dBc. The fit is now taken against
+the Norton current with the 2 kohm in place, and gives -40.7 dBc, which matches the IM3 of the
+interpolated sweep itself.
+
+## Found code moves with the reference
+
+With the reference pair at 0.60 V common mode and 0.4 V span, calibration found code 7 where
+every other reference case found 6 at ss_cold, and 25 where the others found 26 at ff_cold
+(doc/records.md). The ramp still moves at 1 mV/ns at the strobe and the comparator's
+aperture follows its input common mode (review case C3), and at 1.62 V the wider reference also
+leaves the precharge switches less gate drive. Not fixed. Holding the ramp before the strobe
+needs a new control line from the search.
