@@ -67,91 +67,38 @@ Figures from `signoff run signoff/potis.toml, run by .ci/run in a clean clone of
 
 <!-- end of results -->
 
-![Calibrated transimpedance at each corner](doc/response.png)
-
-The plot is drawn by tools/plot_datasheet.py from the same run's filter bench, with the
-datasheet's other curves. Note that above
-about 100 MHz the transimpedance rises again, to 42 to 46 dBohm near 0.5 GHz, because the OTA
-runs out of gain and Zx no longer shorts X. No row covers it, and it is listed in
-signoff/pending.
-
-Every filter figure is taken with the OTA drawn and extracted (capacitance only) and every
-other block as its schematic with estimated wire loads. The rows that still miss are these,
-and each stands in signoff/pending with its reason:
+The datasheet (doc/datasheet.md) gives every row at each corner and in each mismatch sample,
+the pins, the start-up sequence and the curves. Every filter figure is taken with the OTA
+drawn and extracted (capacitance only) and every other block as its schematic with estimated
+wire loads. The rows that still miss stand in signoff/pending, each with its reason:
 
 - Rejection at 50 MHz misses 38 dB at the slow corners. The drawn OTA costs about 1.5 dB
   against its schematic, and after calibration the OTA's GBW over w0 falls as 1/(Rs Cc) with
   high passives. Meeting it needs about a quarter more output current, which the 12 mW limit
-  does not hold. The attempts are in doc/failures.md.
-- Rejection with the bank one code above the found one (a row of our own) misses with it.
+  does not hold. The attempts are in doc/failures.md. Rejection with the bank one code above
+  the found one, and in one mismatch sample at tt, misses for the same cause (rows of our own).
 - Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
-- Rejection misses 38 dB in one of the 20 mismatch samples at tt (37.99 dB), for the same cause.
-- The model of errors, noise and distortion is not built yet, so model_f3db is not measured.
+- IM3 on the model, a stretch row, misses -60 dBc at ss_cold, where the buffer's main branch
+  carries 182 uA and two 100 uA-peak tones clip it (doc/model.md).
 
-The whole CI run took 32 minutes on 8 cores, 196 CPU-minutes in all, most of them in the
-calibration transients of the filter bench with the extracted OTA.
+## Model
 
-Input impedance is read as half the differential impedance, the per-side figure of the
-thesis (chapter III, section 3.2). The zin bench prints the full differential reading beside
-it (zin_diff_lf_ohm, zin_diff_peak_ohm), which is twice the figure in the table.
+The Python model of the filter (potis/model.py) is the channel's differential half circuit
+with Zx as built, the OTA as a fitted two-pole gain, the buffer's input impedance, current gain,
+output admittance and static transfer, and each bank as its fixed part plus its measured bit
+steps. The model bench builds it at each corner from its own block runs, calibrates the
+transistor filter beside it, and prints the error of the model's corner at the transistors'
+code (the model_f3db row), IM3 from long coherent two-tone records, the model's noise and the
+calibration residual under the kit's MIM matching. doc/model.md has its equations, block runs
+and figures.
 
-## Power
+## Records
 
-Supply current by block at tt, from the power-split bench (`make blocks`, run
-`signoff sim sweeps/blocks.toml power_split --corner tt` on commit 02c3596, extracted OTA,
-code 16, calibration idle):
-
-| block | supply | current |
-|---|---|---|
-| buffer (potis_cgbuf) | vddch | 0.891 mA |
-| OTA (potis_ota) | vddch | 2.338 mA |
-| bias (potis_bias) | vdd | 0.073 mA |
-| Q channel's bias loads | vdd | 0.020 mA |
-| replica, powered down | vdd | 0.03 uA |
-| comparator, clock stopped | vdd | under 1 nA |
-
-I and Q together draw vdd (2 I(vddch) + I(vdd)) = 11.79 mW there. The power row is judged
-on the chain bench, with a tone and a blocker present, which reads a little higher.
-
-## Layout
-
-The OTA with its CMFB is drawn by layout/potis_ota.tcl from the kit's device generators, in
-one cell potis_ota of 87130 um2. The input pair is
-common-centroid with dummies, the load and tail mirrors are interdigitated, and the Miller
-capacitors, nulling resistors and pair halves are mirrored about one axis, with the signal
-pairs' trunks in a corridor on that axis. `make layout` writes the GDS under build/, and
-`make layout-png` draws the picture below with KLayout. The floorplan is wiring-bound and
-leaves much of the cell empty, so its area can still come down.
-
-In the same CI run, `signoff run signoff/ota.toml` ended SIGNOFF PASS: no DRC error in Magic
-or KLayout, an LVS match, and the extracted OTA's differential loop in the filter's Zx
-network at code 16 with 45.8, 45.3, 49.2, 48.8 and 47.3 degrees at tt, ss_hot, ss_cold,
-ff_cold and ff_hot (limit 45). The planted crossed input pair fails LVS, as it must.
-
-![potis_ota layout](doc/potis_ota_layout.png)
-
-## Calibration
-
-The filter banks are C(code) = 0.62 Cnom + code x 0.025 Cnom, so the code spans 0.62 to
-1.395 of the nominal value. The replica integrates vrefp - vrefn through Rrep into a copy of
-the C2 bank for four clock periods (400 ns) and the comparator decides whether its ramp has
-crossed zero by then. Each bit takes eight cycles:
-
-| cycles | replica | purpose |
-|---|---|---|
-| 2 | reset | OTA held as a follower; each bank holds a reference on its top plate and the OTA input on its bottom plate, so the offset is stored |
-| 4 | integrate | the ramp runs from -vref towards zero and crosses it at Rrep Crep, whatever the OTA offset |
-| 1 | compare | the StrongARM strobes at the end of the window |
-| 1 | decide | the bit stays when the ramp had crossed, because the replica was still too small |
-
-The replica bank carries half a unit less than the filter's C2 bank, so the search rounds to
-the nearest code. Rrep is 109 units where 100.5 would set Rrep C2 to exactly 400 ns; the
-difference is a predistortion that takes the mean pull of the X parasitic and the OTA's
-finite gain, measured on the tt filter bench. The search sets done after 41 to 42 cycles,
-then powers the replica down and stops the comparator clock.
-
-rst_n must be held low for at least 5 us after the supply reaches 90%, so that the bias has
-settled before the search starts. The benches release it at that minimum.
+Runs that the design review asks for and that CI does not repeat are make targets, recorded
+with their failures in doc/records.md (the X node's own capacitance cancelled, calibration
+with the reference's common mode and span moved) and doc/model.md (the buffer's fit over
++/-200 uA). doc/crossings.md records the block benches at the crossings of the
+specification's ranges, and doc/noise.md the noise by block.
 
 ## Blocks
 
@@ -165,24 +112,10 @@ settled before the search starts. The benches release it at that minimum.
 | potis_capbank_c1, _c2, _cf, _rep | xschem/potis_capbank_*.sch | fixed MIM part plus five binary MIM units, each with an nfet_01v8_lvt switch on the low-swing side, gate fed through 50 kohm |
 | potis_zx, potis_channel, potis_replica, potis | spice/*.spice | hand-written levels above the leaf cells |
 | cal_sar | rtl/cal_sar.sv | the search, run in ngspice through d_cosim under Icarus |
+| model | potis/model.py | the filter model of errors, noise and distortion |
 
 Each leaf cell is a schematic drawn in xschem, with a symbol beside it and the reason for
 each size written next to the device.
-
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| vdd | supply | shared bias, calibration and logic, 1.62 to 1.98 V |
-| vddch | supply | the channel (buffer and filter OTA); the Q channel has its own |
-| vss | ground | |
-| inp, inn | input | mixer current, flowing into inp and out of inn |
-| outp, outn | output | differential output, the filter nodes X |
-| vrefp, vrefn | input | calibration reference, 0.4 V apart around 0.306 vdd |
-| clk | input | 10 MHz calibration clock |
-| rst_n | input | low holds the search in reset; must stay low for at least 5 us after the supply reaches 90% |
-| done | output | high once the search has set the code |
-| code4 to code0 | output | the bank code |
 
 ## Use
 
@@ -200,7 +133,12 @@ listed in signoff/pending.
   and prints signoff/pending.
 - `make blocks` splits the noise by block at tt and ss_hot and the supply current by block
   at tt (doc/noise.md). `make crossings` runs the block benches at the crossings of the
-  specification's ranges (doc/crossings.md). Neither runs in CI.
+  specification's ranges (doc/crossings.md). `make -j4 records` runs the X-capacitance and
+  reference records (doc/records.md), and `make buffer-fit` the buffer's fit at every corner
+  (doc/model.md). None of these runs in CI.
+- `make layout-png` draws the OTA's layout picture, and
+  `python3 tools/plot_datasheet.py build/signoff/potis CAPTION` the datasheet's curves, from
+  a finished `signoff run signoff/potis.toml`.
 
 ## Verification
 
@@ -222,11 +160,16 @@ in the filter's Zx network. The benches are:
 | bias | deck | gm Rs of the constant-gm core and every output current |
 | bank | deck | Ron C of every switch of every bank at its DC level, Cf also 0.2 V above |
 | ota_cm | deck | output common mode of the filter and replica OTAs after a supply ramp and from both rails |
+| model | command, potis.model_bench | block runs for the model, the model itself, and the transistor filter calibrated and swept beside it |
 | ota_loops | deck, in signoff/ota.toml | the extracted OTA's differential loop in the Zx network at code 16 |
 | logic | command, potis.logic_bench | the Icarus bench of the search, which also fails on any unknown output after reset |
 | flow | command, potis.flow_bench | the search through the stock ORFS flow on sky130hd, timed at the slow and fast corners with a 5% derate |
 
-The block benches in benches/blocks/ characterize each leaf cell alone.
+The block benches in benches/blocks/ characterize each leaf cell alone. The planted faults are
+patches that the sign-off applies to a copy: a filter resistor one unit short (caught by zt),
+the T-network's resistor one unit short (caught by model_f3db, since the model is built from
+the design's unit counts), the search keeping a bit on the wrong sense (caught by the logic
+bench), and the drawn OTA's input pair halves crossed (caught by LVS).
 
 The noise of the clocked parts is not simulated: ngspice has no periodic noise analysis,
 and the noise figure is the channel's .noise with the calibration idle after done.

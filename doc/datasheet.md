@@ -1,0 +1,182 @@
+# POTIS datasheet
+
+POTIS is the baseband filter of one I/Q receive channel pair in SKY130. It takes the
+differential current of a passive current-mode mixer at a low input impedance, turns it into
+a differential voltage with 66 dBohm of transimpedance, and gives a third-order Butterworth
+lowpass response at 10 MHz. A replica integrator, a StrongARM comparator and a
+successive-approximation search set the corner at every power-up from a 10 MHz clock.
+
+The filter is minimally invasive. A synthesized impedance Zx hangs off each filter node X:
+it is open in band and shorts X to ground out of band, so blockers never reach the OTA as a
+voltage. Zx is an OTA with C1 from X to its input, a T-network R - C2 - R from its output
+back to that input and Cf from its output back to X, after "Design and Applications of
+Minimally Invasive All-Pole Analog Filters", chapter III, section 3.3.4.
+
+```
+             vddch                                  bias (constant gm, start-up, CM references)
+              |                                         |  currents and vcm to every block
+ mixer  ->  cgbuf  --outp/outn = X-->  Ri | Ri  (midpoint senses CM for cgbuf)
+ inp/inn    (CG, gm boost,             Zx: ota + R T-network + banks C1, C2, Cf
+            output CMFB)                     ^ code[4:0]
+                                             |
+ vref, clk, rst_n -> replica (ota + Rrep + bank) -> comp (StrongARM) -> cal_sar -> code, done
+```
+
+One channel is built at transistor level. A chip places the macro twice (I and Q) and shares
+the bias and calibration: the Q channel is the same channel on its own vddch, with its bias
+lines taken from this macro's Q outputs, and the code lines drive both channels' banks.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | bias, calibration and logic |
+| vddch | supply | same as vdd | the channel (buffer and filter OTA); the Q channel has its own |
+| vss | ground | 0 V | |
+| inp, inn | input | 0.53 to 0.58 V, set by the buffer | mixer current, flowing into inp and out of inn |
+| outp, outn | output | common mode 0.6 vdd (0.95 to 1.20 V) | the filter nodes X, differential output |
+| vrefp, vrefn | input | 0.4 V apart around 0.306 vdd, through at most 50 ohm | calibration reference |
+| clk | input | 0 to vdd, 10 MHz | calibration clock |
+| rst_n | input | 0 to vdd | low holds the search in reset |
+| done | output | 0 to vdd | high once the search has set the code |
+| code4 to code0 | output | 0 to vdd | the bank code, kit inverters driving both channels' banks |
+
+The outputs are the filter nodes themselves. Every capacitor that the next stage puts on
+outp or outn adds to the X node's own capacitance and pulls the corner down, which the
+calibration does not see (see Load on the outputs below). The input and output levels are
+from operating points at ss_cold, tt and ff_cold on commit 07248b6.
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| supply vdd, vddch | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| process | SKY130 tt, ss and ff, with typical, high and low passives |
+| mixer source | differential Norton source, 2 kohm and 2 pF across inp and inn in every bench |
+| input current | the buffer stays linear to 200 uA of combined peak at every corner but ss_cold, where it clips at 186 uA (doc/model.md) |
+| clock | 10 MHz, edges of 1 ns, during calibration |
+
+## Start-up and reset
+
+1. Ramp the supply. The bias starts by itself within the settling times in the results table
+   (startup row, counted from the supply reaching 90%).
+2. Hold rst_n low for at least 5 us after the supply reaches 90%, so that the bias has settled
+   before the search begins. Every bench releases rst_n at that minimum.
+3. Run clk at 10 MHz. The search spends eight cycles a bit and raises done 41 to 42 cycles
+   after rst_n rises, against the specification's 64.
+4. After done the replica is powered down and the comparator's clock is stopped inside the
+   macro. The code holds until rst_n falls again. The bench clock may keep running.
+
+The corner follows the resistors' temperature coefficient after calibration, which the design
+review estimated at about 6% from -40 C to 85 C (not simulated here), so a chip should
+calibrate again after a large temperature change.
+
+## Calibration
+
+The filter banks are C(code) = 0.62 Cnom + code x 0.025 Cnom, so the code spans 0.62 to
+1.395 of the nominal value. The replica integrates vrefp - vrefn through Rrep into a copy of
+the C2 bank for four clock periods (400 ns), and the comparator decides whether its ramp has
+crossed zero by then. Each bit takes eight cycles:
+
+| cycles | replica | purpose |
+|---|---|---|
+| 2 | reset | OTA held as a follower; each bank holds a reference on its top plate and the OTA input on its bottom plate, so the offset is stored |
+| 4 | integrate | the ramp runs from -vref towards zero and crosses it at Rrep Crep, whatever the OTA offset |
+| 1 | compare | the StrongARM strobes at the end of the window |
+| 1 | decide | the bit stays when the ramp had crossed, because the replica was still too small |
+
+The replica bank carries half a unit less than the filter's C2 bank, so the search rounds to
+the nearest code. Rrep is 109 units where 100.5 would set Rrep C2 to exactly 400 ns. The
+difference is a predistortion for the pull of the OTA's finite gain and of the X node's own
+capacitance, which the replica cannot see, set on the tt filter bench. The reference's common
+mode may sit from 0.50 to 0.60 V and its span from 0.2 to 0.4 V. Over that range the found
+code moved by one only with 0.4 V at 0.60 V (doc/records.md).
+
+## Results
+
+The transistor figures are from the filter, zin, chain, loops and startup benches with the
+OTA drawn and extracted (capacitance only) and every other block as its schematic with
+estimated wire loads. The model rows compare the Python model against the same transistors.
+
+<!-- results: generated by tools/results_table.py, do not edit by hand -->
+<!-- end of results -->
+
+## Power
+
+Supply current by block at tt, from the power-split bench (`signoff sim sweeps/blocks.toml
+power_split --corner tt` on commit ad3e0a4, extracted OTA, code 16, calibration idle):
+
+| block | supply | current |
+|---|---|---|
+| buffer (potis_cgbuf) | vddch | 0.891 mA |
+| OTA (potis_ota) | vddch | 2.338 mA |
+| bias (potis_bias) | vdd | 0.073 mA |
+| Q channel's bias loads | vdd | 0.020 mA |
+| replica, powered down | vdd | 0.03 uA |
+| comparator, clock stopped | vdd | under 1 nA |
+
+I and Q together draw vdd (2 I(vddch) + I(vdd)) = 11.79 mW there. The power row is judged
+on the chain bench, with a tone and a blocker present, which reads a little higher.
+
+## Model figures
+
+The model bench builds the filter model from its own block runs at each corner and compares it
+with the calibrated transistor filter (doc/model.md). Its rows are in the results table above
+(model_f3db and the stretch row im3). The calibration residual, the spread of the corner over
+1000 draws of the kit's MIM matching after the search, is printed by the same bench as
+residual_pct.
+
+MODEL_FIGURES
+
+## Curves
+
+Every curve is drawn by tools/plot_datasheet.py from the run named in its title.
+
+![Calibrated transimpedance at each corner](response.png)
+
+![Input impedance, one side and differential](zin.png)
+
+![Input-referred noise density](noise_density.png)
+
+![Calibrated code and corner over corners and mismatch](codes.png)
+
+![Loop gains at ss_hot](loops.png)
+
+![Bias start-up](startup.png)
+
+![potis_ota layout](potis_ota_layout.png)
+
+## Layout
+
+Only the OTA with its CMFB is drawn, by layout/potis_ota.tcl from the kit's device generators,
+in one cell potis_ota of 87130 um2. The input pair is common-centroid with dummies, the load
+and tail mirrors are interdigitated, and the Miller capacitors, nulling resistors and pair
+halves are mirrored about one axis. Its extraction (capacitance only) is what every filter
+bench simulates. signoff/ota.toml checks its DRC and LVS and its differential loop in the
+filter's Zx network at every corner. Every other block is simulated from its schematic with
+estimated wire loads.
+
+## Load on the outputs
+
+The X nodes carry about 0.33 pF each of their own (the buffer's drains, Ri and wiring). In the
+X-capacitance record (doc/records.md) cancelling it raises the calibrated corner by 0.8% at tt
+and 1.1% at ss_hot, so every picofarad that the next stage adds lowers the corner by about
+2.5 to 3.2%. The predistortion in Rrep is set for the macro's own node. A load of more than
+about 0.5 pF a side should be compensated in Rrep or budgeted against the 6% window.
+
+## Limitations
+
+These stand in the project's list of open items, each with its reason:
+
+- Rejection at 50 MHz misses 38 dB at the slow corners (ss_hot and ss_cold), with the bank one
+  code high there, and in one mismatch sample at tt. Meeting it needs about a quarter more OTA
+  output current than the 12 mW limit holds.
+- Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
+- Above about 100 MHz the transimpedance rises again, to 42 to 46 dBohm near 0.5 GHz, because
+  the OTA runs out of gain and Zx no longer shorts X. Blockers there are rejected far less
+  than at 50 MHz, and a chip should filter them before the mixer or after the outputs.
+- The comparator's aperture moves the found code by one near a code boundary, and with the
+  reference at 0.60 V and 0.4 V span (doc/records.md). One code keeps the corner in its window.
+- Under mismatch the noise spreads up to 43.7 nA in one sample, from the bias core; the noise
+  row judges the nominal run.
