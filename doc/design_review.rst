@@ -119,8 +119,8 @@ Second round
        1.5% at 3 sigma, which was not budgeted.
      - Blocks f3db under mismatch
      - Each bank is precharged plate to plate to vref/2 from vcm and the references, and the
-       OTA is held as a follower apart from the banks during reset, so the crossing is at
-       Rrep Crep for any offset.
+       OTA is held as a follower apart from the banks during reset, so the ramp starts from
+       minus vref for any offset. The offset still tilts the slope by vos / vref (case P1).
      - ``filter`` f3db_mismatch samples.
    * - S5
      - Two 100 uA tones drive a 0.2 mA buffer branch to cut-off at the beat peaks.
@@ -261,3 +261,73 @@ gate settling through 50 kohm (19.5 ns for Cf's bit 4) and the gate resistors' n
 of the power); the replica loop at 106 to 121 degrees; the single-threshold bridge, whose
 search reads the latched comparator 200 ns after the strobe. Not checked: comparator offset
 and kickback under mismatch, charge injection from code changes, the chain on a 100 us ramp.
+
+Review of the later changes
+---------------------------
+
+Three changes made after that review were reviewed once more by a reader who had no part in
+them: the replica's reset and precharge with its bottom plates held on the OTA inputs, the
+drawn OTA's own loop bench, and the Q channel's bias loads as the I channel's reference
+devices. Single benches and decks of the reader's own were run at the corners named, and the
+offset estimate in P1 was worked by hand from the kit's mismatch parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Reset cancels the OTA offset only at the start of the ramp. The resistors end on the
+       offset-shifted inputs, so the slope is (vref - vos) / (Rrep C) and the crossing moves
+       by vos / vref: at tt, code 16, 422.84 ns at 0 mV, 417.43 ns at +5 mV and 428.45 ns at
+       -5 mV of added offset. With a pair offset sigma of 1.5 to 2.1 mV (by hand) this is
+       1.6% of f3db at 3 sigma, a line that the error budget does not have.
+     - Margin on f3db_mismatch
+     - Not fixed. Storing the offset on series capacitors at the OTA inputs, or a replica pair
+       sized for well under 1 mV sigma, would remove it. The 20 mismatch samples still hold
+       (9.55 to 10.28 MHz). Listed in ``signoff/pending``.
+     - A deck with an offset source in series with the replica OTA's input, at tt.
+   * - P2
+     - The ramp current flows through two switch drops: each bank's bottom plate reaches the
+       OTA input through a switch pair, one of which is always on (4.6 to 10.7 mV), and the
+       comparator reads the OTA outputs ahead of the output transmission gates (2.1 to
+       5.7 mV). The replica crosses 2.2% (ff_cold) to 4.6% (ff_hot) early against its own
+       Rrep C, so after the predistortion the spread over corners is -0.7 to +1.7% against
+       the 1% budget line. ff_hot found code 25 (9.84 MHz) where 24 gives 10.04 MHz.
+     - Margin on f3db
+     - Not fixed. Wiring the bottom plates straight to the OTA inputs cut the early crossing
+       to 1.0 to 2.1% in the reader's copy of the replica; the predistortion must then be
+       set again at tt. Listed in ``signoff/pending``.
+     - Replica decks at codes 16 and 24 at tt, ss_hot, ss_cold, ff_cold and ff_hot.
+   * - P3
+     - The drawn OTA's bench and the loops bench judge the differential loop at code 16.
+       The margin falls about 0.07 degrees a code. At ss, -40 C, 1.62 V with low passives,
+       where calibration finds code 28, the extracted OTA reads 45.0 degrees at code 16 and
+       44.2 to 44.3 degrees at codes 26 to 28.
+     - Blocks ota_dm_pm at a crossing
+     - Not fixed. The row should be judged at the found code and at code 31, and the OTA
+       needs about a degree more at high codes. Listed in ``signoff/pending``.
+     - The drawn OTA's bench rerun at several codes at ss_hot, ff_cold, ff_hot and at the
+       crossing.
+   * - P4
+     - The Q loads' OTA reference diode sits on vdd, so its current is counted in I(vdd)
+       while 2 I(vddch) already holds the I channel's own reference current: the power
+       figure counts about 20 uA twice.
+     - Wrong measurement, conservative
+     - None. It overstates p_iq_mw by about 0.04 mW at tt (0.3%).
+     - Worked by hand from the chain bench and the power split.
+
+Checked and found fine in the same review: the charge on every plate at the end of reset
+(within 0.02 mV of the references, 1.0 mV on one bit at ss_cold); switch charge injection
+(about 1 ns of crossing); the kick of the virtual ground as integration starts; the first
+integrate cycle after reset; vcmo across code changes (0.496 to 0.500 V at ss_cold, 0.606 to
+0.611 V at ff_cold); the replica's common mode at the strobe (-0.5 and +6.1 mV from vcmo); the
+drawn OTA bench's network and loading against the filter, and its break against the loops
+bench; the Q loads' DC at ss_cold. Seen, with no row affected: at done the powered-down
+replica's outputs rise to vdd for about 0.3 us, vcmo dips 8 to 12 mV and the filter's output
+common mode rises 50 to 80 mV, recovering within about 0.5 us. Not checked: mismatch samples,
+comparator offset and kickback, the Q loads at other corners, and the margin at code 31.

@@ -82,7 +82,7 @@ crossed zero by then. Each bit takes eight cycles:
 | cycles | replica | purpose |
 |---|---|---|
 | 2 | reset | OTA held as a follower; each bank holds a reference on its top plate and the OTA input on its bottom plate, so the offset is stored |
-| 4 | integrate | the ramp runs from -vref towards zero and crosses it at Rrep Crep, whatever the OTA offset |
+| 4 | integrate | the ramp starts from -vref whatever the OTA offset and crosses zero near Rrep Crep; the offset still tilts its slope by vos / vref |
 | 1 | compare | the StrongARM strobes at the end of the window |
 | 1 | decide | the bit stays when the ramp had crossed, because the replica was still too small |
 
