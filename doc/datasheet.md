@@ -68,6 +68,11 @@ from operating points at ss_cold, tt and ff_cold on commit 07248b6.
 4. After done the replica is powered down and the comparator's clock is stopped inside the
    macro. The code holds until rst_n falls again. The bench clock may keep running.
 
+As the replica powers down at done its outputs rise to vdd for about 0.3 us, vcmo dips by 8 to
+12 mV and the filter's output common mode rises by 50 to 80 mV, recovering within about
+0.5 us (seen in the review runs of the later changes, doc/design_review.rst). The signal path
+should be used from 1 us after done.
+
 The corner follows the resistors' temperature coefficient after calibration, which the design
 review estimated at about 6% from -40 C to 85 C (not simulated here), so a chip should
 calibrate again after a large temperature change.
