@@ -51,8 +51,8 @@ First round
      - Blocks rej50
      - OTA floors at ss_hot of 1.2 GHz GBW and 25 mS output gm, with input and first-stage
        capacitances bounded.
-     - ``benches/blocks/ota_ac.sp`` and ``ota_zx.sp`` at every corner, ``filter`` rej50_db.
-       The extracted OTA is not built yet.
+     - ``benches/blocks/ota_ac.sp`` and ``ota_zx.sp`` at every corner, ``filter`` rej50_db
+       with the drawn and extracted OTA, still missed at ss_hot and ss_cold (see failures).
    * - R5
      - With Cin alone as the dominant pole the gm-boost loop has 30 to 36 degrees of margin and
        Zin peaks at 53 to 107 ohm.

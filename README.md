@@ -63,7 +63,7 @@ That run ended SIGNOFF FAIL only on a pending row for rej50_mismatch, which its 
 had made stale (every sample met 38 dB). The row was taken off the list, and the circuits and
 benches have not changed since.
 
-The datasheet (doc/datasheet.md) gives every row at each corner and in each mismatch sample,
+The datasheet (doc/datasheet.md) gives every row at each corner and over the mismatch samples,
 the pins, the start-up sequence and the curves. Every filter figure is taken with the OTA
 drawn and extracted (capacitance only) and every other block as its schematic with estimated
 wire loads. The rows that still miss stand in signoff/pending, each with its reason:

@@ -26,7 +26,7 @@ output to input with a flat feedback factor, so the OTA's second pole sets the m
 6.5 pF load on each output made it worse (-21 degrees at tt), and so did four resistor units
 between each output and its bank (3 degrees). A 20 pF shunt on each input lowered the
 feedback factor and gave 16 to 18 degrees. The replica now has its own copy of the OTA,
-ota_rep, typed out by the same script with a 5 pF Miller capacitor instead of 0.17 pF, and
+ota_rep, with a 5 pF Miller capacitor instead of 0.17 pF, and
 the loops bench gives it 111 to 119 degrees at the four corners without the shunt. The copy let
 the filter's OTA keep a small Miller capacitor, which is worth about 1 dB of rejection at
 ss_hot.
