@@ -4,7 +4,7 @@ import numpy as np
 
 from potis import model
 from potis.model_bench import FULL_SCALE_A, buffer_blocks, im3_of_fit
-from potis.spice import Corner, run_bench
+from potis.spice import Corner, print_figures, run_bench
 
 
 def main():
@@ -22,8 +22,7 @@ def main():
                "im3_sweep_dbc": sweep, "clipped": int(clipped), "clip_low_ua": 1e6 * negative, "clip_high_ua": 1e6 * positive}
     for power, value in enumerate(coefficients):
         figures[f"b{power}_ua"] = 1e6 * value
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 import numpy as np
 
 from potis import measure
-from potis.spice import Corner, SimulationError, cosim_model, read_columns, run, run_bench
+from potis.spice import Corner, SimulationError, cosim_model, print_figures, read_columns, run, run_bench
 
 CLOCK_HZ = 10e6
 VREF = 0.4
@@ -136,8 +136,7 @@ def main():
         freq, density = noise(corner, code, noisy)
         figures[name] = measure.integrated_rms(freq, density, 10e3, 10e6) * 1e9
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import numpy as np
 from potis import measure, model
 from potis.filter_bench import CODE_BITS, calibrate, response
 from potis.loops_bench import add_lines, flat_circuit, rewire
-from potis.spice import ROOT, Corner, SimulationError, read_columns, run, run_bench
+from potis.spice import ROOT, Corner, SimulationError, print_figures, read_columns, run, run_bench
 
 # Ri, R and Rrep in filter resistor units, as potis_units.spice and potis_replica.spice build them
 RI_UNITS = 2.5
@@ -360,8 +360,7 @@ def main():
         figures[f"{name}_fixed_pf"] = 1e12 * bank.fixed
         figures[f"{name}_step_ff"] = 1e15 * bank.steps[0]
         figures[f"{name}_msb_ff"] = 1e15 * bank.steps[-1]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 from potis import measure
 from potis.filter_bench import CODE_BITS, CORE, MIXER, calibrate, held_logic, references, supplies
 from potis.loops_bench import flat_circuit, subcircuit_span
-from potis.spice import Corner, SimulationError, read_columns, run, run_bench
+from potis.spice import Corner, SimulationError, print_figures, read_columns, run, run_bench
 
 PROBE_HZ = (1e6, 10e6)
 
@@ -82,8 +82,7 @@ def main():
         "zt_dbohm": 20 * np.log10(measure.at(*drawn, 100e3)),
         "zt_no_x_dbohm": 20 * np.log10(measure.at(*cancelled, 100e3)),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -83,6 +83,12 @@ def read_columns(path, count):
     return [data[:, 0]] + [data[:, 2 * n + 1] for n in range(count)]
 
 
+def print_figures(figures):
+    """Print each figure as `name = value`, floats to six significant digits."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def run_bench(main, name):
     """Run a command bench's main, and exit non-zero with one line when a simulation or a measure fails."""
     try:
