@@ -7,12 +7,13 @@ import numpy as np
 from potis import measure
 from potis.filter_bench import CODE_BITS, CORE, MIXER, calibrate, held_logic, references, supplies
 from potis.loops_bench import flat_circuit, subcircuit_span
+from potis.model_bench import REPLICA_UNITS
 from potis.spice import Corner, SimulationError, print_figures, read_columns, run, run_bench
 
 PROBE_HZ = (1e6, 10e6)
 
-# Rrep is 109 filter resistor units where 25.1 R asks for 100.5.
-PREDISTORTION_PCT = 100 * (109 / 100.5 - 1)
+# Rrep is REPLICA_UNITS filter resistor units where 25.1 R asks for 100.5.
+PREDISTORTION_PCT = 100 * (REPLICA_UNITS / 100.5 - 1)
 
 
 def without_zx(corner):

@@ -15,6 +15,7 @@ from results_table import ROOT, read_config
 
 sys.path.insert(0, str(ROOT))
 from potis.loops_bench import LOOPS, read_gain  # noqa: E402
+from potis.spice import read_columns  # noqa: E402
 
 SIZE = (6.4, 3.8)
 DPI = 100
@@ -26,16 +27,6 @@ def figure_of(value, folder):
     if not found:
         raise SystemExit(f"{folder}/command.log prints no {value}")
     return float(found[1])
-
-
-def table_of(path, columns):
-    """The scale and the given value columns of an ngspice wrdata file."""
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * columns:
-        raise SystemExit(f"{path} has {data.shape[1]} columns where {2 * columns} were written")
-    return data[:, 0], [data[:, 2 * n + 1] for n in range(columns)]
 
 
 def finish(figure, axis, title, output):
@@ -51,7 +42,7 @@ def response(run, corners, caption, output):
     for corner in corners:
         folder = run / "spec/filter" / corner
         code = int(figure_of("code", folder))
-        freq, (zt,) = table_of(folder / f"zt{code}.txt", 1)
+        freq, zt = read_columns(folder / f"zt{code}.txt", 1)
         axis.semilogx(freq, 20 * np.log10(zt), label=f"{corner}, code {code}")
     axis.axvline(10e6, color="0.6", linewidth=0.8)
     axis.axvline(50e6, color="0.6", linewidth=0.8, linestyle="--")
@@ -66,7 +57,7 @@ def response(run, corners, caption, output):
 def input_impedance(run, corners, caption, output):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in corners:
-        freq, (zin,) = table_of(run / "spec/zin" / corner / "zin.txt", 1)
+        freq, zin = read_columns(run / "spec/zin" / corner / "zin.txt", 1)
         line, = axis.loglog(freq, zin, label=f"{corner}, one side")
         axis.loglog(freq, 2 * zin, color=line.get_color(), linestyle="--", linewidth=0.8)
     axis.axhline(20, color="0.4", linewidth=0.8, linestyle=":")
@@ -82,7 +73,7 @@ def noise_density(run, corners, caption, output):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in corners:
         folder = run / "spec/filter" / corner
-        freq, (density,) = table_of(folder / "noise.txt", 1)
+        freq, density = read_columns(folder / "noise.txt", 1)
         total = figure_of("in_rms_na", folder)
         axis.loglog(freq, density * 1e12, label=f"{corner}, {total:.1f} nA rms")
     axis.set_xlim(1e4, 1e7)
@@ -145,7 +136,7 @@ def bias_startup(run, corners, caption, output):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
     for axis, ramp in zip(axes, ("1u", "100u")):
         for corner in corners:
-            time, (vdd, _, _, ota, _, _) = table_of(run / "spec/startup" / f"{corner}_ramp_{ramp}" / "startup.txt", 6)
+            time, _, _, _, ota, _, _ = read_columns(run / "spec/startup" / f"{corner}_ramp_{ramp}" / "startup.txt", 6)
             axis.plot(time * 1e6, np.abs(ota) * 1e6, label=corner)
         axis.set_xlabel("time (us)")
         axis.set_title(f"supply ramp {ramp.replace('u', ' us')}", fontsize=9)
