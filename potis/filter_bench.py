@@ -121,6 +121,7 @@ def main():
         "f3db_mhz": measure.f3db(freq, zt) / 1e6,
         "zt_dbohm": 20 * np.log10(measure.at(freq, zt, 100e3)),
         "rej50_db": measure.rejection(freq, zt),
+        "rej_stop_db": measure.least_rejection(freq, zt),
     }
     corners = {other: measure.f3db(*curves[other]) / 1e6 for other in nearby}
     best = min(corners, key=lambda other: abs(corners[other] - 10.0))

@@ -54,6 +54,19 @@ def rejection(freq, magnitude, band_hz=100e3, stop_hz=50e6):
     return at(freq, db, band_hz) - at(freq, db, stop_hz)
 
 
+def least_rejection(freq, magnitude, band_hz=100e3, start_hz=50e6, stop_hz=1e9):
+    """Least rejection below the in-band magnitude from start_hz to stop_hz, in dB."""
+    freq, magnitude = _checked(freq, magnitude)
+    if np.any(magnitude <= 0):
+        raise MeasureError("a magnitude is not positive")
+    if start_hz >= stop_hz or start_hz < freq[0] or stop_hz > freq[-1]:
+        raise MeasureError("the stop band lies outside the sweep")
+    db = 20 * np.log10(magnitude)
+    inside = (freq > start_hz) & (freq < stop_hz)
+    stop_band = np.concatenate(([at(freq, db, start_hz)], db[inside], [at(freq, db, stop_hz)]))
+    return at(freq, db, band_hz) - float(np.max(stop_band))
+
+
 def integrated_rms(freq, density, start_hz, stop_hz):
     """RMS of a spectral density (unit per root hertz) from start_hz to stop_hz, trapezoids on the power."""
     freq, density = _checked(freq, density)

@@ -52,6 +52,31 @@ def test_rejection_fails_outside_the_sweep():
         measure.rejection(FREQ[FREQ < 40e6], butterworth(FREQ[FREQ < 40e6], 10e6))
 
 
+def test_least_rejection_of_a_butterworth_is_at_the_band_start():
+    expected = 10 * np.log10(1 + 5.0 ** 6)
+    assert measure.least_rejection(FREQ, butterworth(FREQ, 10e6)) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("hz, height", [(200e6, 0.1), (600e6, 0.05)])
+def test_least_rejection_finds_a_peak_inside_the_stop_band(hz, height):
+    peak = 2000.0 * height * np.exp(-np.log(FREQ / hz) ** 2 / 0.01)
+    response = butterworth(FREQ, 10e6) + peak
+    assert measure.least_rejection(FREQ, response) == pytest.approx(-20 * np.log10(height), abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.03), (0.03, 0.1)])
+def test_least_rejection_takes_the_higher_of_two_peaks(first, second):
+    peaks = sum(2000.0 * height * np.exp(-np.log(FREQ / hz) ** 2 / 0.01)
+                for hz, height in ((150e6, first), (700e6, second)))
+    response = butterworth(FREQ, 10e6) + peaks
+    assert measure.least_rejection(FREQ, response) == pytest.approx(20.0, abs=0.1)
+
+
+def test_least_rejection_fails_when_the_sweep_stops_short():
+    with pytest.raises(measure.MeasureError):
+        measure.least_rejection(FREQ[FREQ < 5e8], butterworth(FREQ[FREQ < 5e8], 10e6))
+
+
 # NOISE
 def test_white_noise_integrates_to_density_times_root_bandwidth():
     density = np.full(FREQ.size, 1e-12)

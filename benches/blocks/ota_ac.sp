@@ -62,11 +62,13 @@ let glf = 0
 let g10 = 0
 let ugf = 0
 let c50 = 0
+let g50 = 0
 meas ac glf find gdb at=1k
 meas ac g10 find gdb at=10meg
 meas ac ugf when gdb=0 fall=1
 meas ac c50 find cin at=50meg
-if (glf eq 0) or (g10 eq 0) or (ugf eq 0) or (c50 eq 0)
+meas ac g50 find gdb at=50meg
+if (glf eq 0) or (g10 eq 0) or (ugf eq 0) or (c50 eq 0) or (g50 eq 0)
   echo "error: a measure found nothing"
   quit 1
 end
@@ -74,7 +76,8 @@ let ota_gain_db = glf
 let ota_gbw_mhz = 10 ^ (g10 / 20) * 10
 let ota_ugf_mhz = ugf / 1e6
 let ota_cin_pf = c50 * 1e12
-print ota_gain_db ota_gbw_mhz ota_ugf_mhz ota_cin_pf
+let ota_g50_db = g50
+print ota_gain_db ota_gbw_mhz ota_ugf_mhz ota_cin_pf ota_g50_db
 
 alterparam rshort=1e-3
 reset
