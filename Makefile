@@ -73,7 +73,8 @@ sim: all
 # CROSSINGS
 # Run once outside CI. Every bench's first line is collected in build/crossings/summary.txt,
 # misses and failed runs included.
-CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives \
+	sf_hot_low_supply sf_cold_high_supply fs_hot_low_supply fs_cold_high_supply
 CROSSING_BENCHES := filter zin loops startup bias bank ota_cm
 
 crossings: all

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from potis import measure, model
-from potis.filter_bench import CODE_BITS, calibrate, response
+from potis.filter_bench import CODE_BITS, response
 from potis.loops_bench import add_lines, flat_circuit, rewire
 from potis.spice import ROOT, Corner, SimulationError, print_figures, read_columns, run, run_bench
 
@@ -17,6 +17,7 @@ REPLICA_UNITS = 109
 
 FULL_SCALE_A = 200e-6
 SPOT_HZ = 10e6
+CHECK_CODE = 16  # mid scale, where each bank's fixed part and steps are checked against a direct reading
 DRAWS = 1000
 SEED = 1
 
@@ -273,16 +274,22 @@ def ota_noise(corner, load_ohm):
 
 
 # MODEL
-def build(corner, code):
+def build(corner, unit_ohm, banks, code):
     """The model at code from this corner's block runs, and what went into it."""
-    unit_ohm, banks = passives(corner, code)
     buffer, transfer, main_ua, buffer_noise = buffer_blocks(corner)
     ota, input_farad, _ = ota_in_zx(corner, code)
     wires = wire_loads()
     filter_model = model.Filter(ri=RI_UNITS * unit_ohm, r=T_UNITS * unit_ohm, c1=banks["c1"], c2=banks["c2"], cf=banks["cf"],
                                 ota=ota, buffer=buffer, x_farad=wires["x"], a_farad=wires["a"] + input_farad, m_farad=wires["m"])
-    return filter_model, {"unit_ohm": unit_ohm, "banks": banks, "transfer": transfer, "main_ua": main_ua,
-                          "buffer_noise": buffer_noise, "input_farad": input_farad}
+    return filter_model, {"transfer": transfer, "main_ua": main_ua, "buffer_noise": buffer_noise, "input_farad": input_farad}
+
+
+def worst_error(errors):
+    """The largest error of the model's corner over the codes compared, with its code."""
+    if not errors:
+        raise SimulationError("no code was compared")
+    code = max(errors, key=errors.get)
+    return errors[code], code
 
 
 def im3_of_fit(coefficients, buffer, after):
@@ -307,19 +314,28 @@ def main():
     except (KeyError, ValueError):
         raise SimulationError("SIGNOFF_TEMP is not set") from None
 
-    # TRANSISTORS
-    code, _ = calibrate(corner)
-    freq, zt = response(corner, [code])[code]
-    f3db_transistors = measure.f3db(freq, zt)
+    # PASSIVES AND THE MODEL'S OWN SEARCH
+    unit_ohm, banks = passives(corner, CHECK_CODE)
+    replica_ohm = REPLICA_UNITS * unit_ohm
+    replica = banks["rep"]
+    code = model.search(replica.capacitance, replica_ohm)
 
     # BLOCKS AND MODEL
-    filter_model, parts = build(corner, code)
-    f3db_model = filter_model.f3db(code)
+    filter_model, parts = build(corner, unit_ohm, banks, code)
+
+    # TRANSISTORS
+    # The transistor filter is swept at the model's code and the codes beside it, so that the
+    # comparison does not hang on which side of a boundary either search lands.
+    codes = [other for other in (code - 1, code, code + 1) if 0 <= other < 2 ** CODE_BITS]
+    curves = response(corner, codes)
+    errors = {other: model.error_pct(filter_model.f3db(other), measure.f3db(*curves[other])) for other in codes}
+    freq, zt = curves[code]
+    f3db_model, f3db_transistors = filter_model.f3db(code), measure.f3db(freq, zt)
     figures = {"code": code, "f3db_mhz": f3db_model / 1e6, "f3db_transistors_mhz": f3db_transistors / 1e6,
-               "f3db_err_pct": model.error_pct(f3db_model, f3db_transistors),
                "zt_dbohm": 20 * np.log10(filter_model.zt_band_ohm(code)),
                "zt_transistors_dbohm": 20 * np.log10(measure.at(freq, zt, model.BAND_HZ)),
                "rej50_db": filter_model.rejection_db(code), "rej50_transistors_db": measure.rejection(freq, zt)}
+    figures["f3db_err_pct"], figures["f3db_err_code"] = worst_error(errors)
 
     # NOISE
     grid = np.geomspace(*model.NOISE_BAND_HZ, 121)
@@ -334,10 +350,7 @@ def main():
     figures["im3_dbc"] = im3_of_fit(coefficients, filter_model.buffer, lambda hz: filter_model.after_buffer(hz, code))
 
     # CALIBRATION RESIDUAL
-    replica_ohm = REPLICA_UNITS * parts["unit_ohm"]
-    replica = parts["banks"]["rep"]
     units = unit_capacitors(corner.netlist.read_text())
-    figures["model_code"] = model.search(replica.capacitance, replica_ohm)
     corners, codes = model.residual(filter_model, replica, replica_ohm, units, draws=DRAWS, seed=SEED,
                                     pelgrom=MIM_PELGROM, trim_um=MIM_TRIM_UM)
     figures["residual_pct"], figures["residual_worst_pct"] = model.spread_pct(corners)
@@ -350,13 +363,13 @@ def main():
     ota, buffer = filter_model.ota, filter_model.buffer
     figures |= {"ota_gain_db": 20 * np.log10(ota.dc_gain), "ota_gbw_mhz": ota.gbw_hz / 1e6,
                 "ota_pole2_mhz": ota.second_pole_hz / 1e6, "ota_cin_ff": 1e15 * parts["input_farad"],
-                "unit_ohm": parts["unit_ohm"], "buffer_zin_ohm": buffer.zin_ohm, "buffer_zin_nh": 1e9 * buffer.zin_henry,
+                "unit_ohm": unit_ohm, "buffer_zin_ohm": buffer.zin_ohm, "buffer_zin_nh": 1e9 * buffer.zin_henry,
                 "buffer_gain": buffer.current_gain, "buffer_pole_mhz": buffer.gain_pole_hz / 1e6,
                 "buffer_out_us": 1e6 * buffer.out_siemens, "buffer_out_ff": 1e15 * buffer.out_farad,
                 "buffer_main_ua": parts["main_ua"], "buffer_fit_order": order, "buffer_fit_worst_pct": 100 * worst}
     for power, value in enumerate(coefficients):
         figures[f"buffer_b{power}_ua"] = 1e6 * value
-    for name, bank in parts["banks"].items():
+    for name, bank in banks.items():
         figures[f"{name}_fixed_pf"] = 1e12 * bank.fixed
         figures[f"{name}_step_ff"] = 1e15 * bank.steps[0]
         figures[f"{name}_msb_ff"] = 1e15 * bank.steps[-1]

@@ -381,3 +381,14 @@ def test_noise_grid_must_be_covered():
         model_bench.on_grid(freq[5:], np.full(56, 2.0), grid)
     with pytest.raises(SimulationError):
         model_bench.on_grid(freq, np.zeros(61), grid)
+
+
+@pytest.mark.parametrize("errors, expected", [({12: 0.4, 13: 1.9, 14: 0.7}, (1.9, 13)), ({12: 2.5, 13: 0.1, 14: 0.3}, (2.5, 12)),
+                                              ({12: 0.3, 13: 0.1, 14: 2.5}, (2.5, 14))])
+def test_worst_error_takes_the_largest_over_the_codes(errors, expected):
+    assert model_bench.worst_error(errors) == expected
+
+
+def test_worst_error_fails_with_no_code():
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.worst_error({})
