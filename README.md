@@ -68,12 +68,16 @@ the pins, the start-up sequence and the curves. Every filter figure is taken wit
 drawn and extracted (capacitance only) and every other block as its schematic with estimated
 wire loads. The rows that still miss stand in signoff/pending, each with its reason:
 
-- Rejection at 50 MHz misses 38 dB at the slow corners. The drawn OTA costs about 1.5 dB
-  against its schematic, and after calibration the OTA's GBW over w0 falls as 1/(Rs Cc) with
-  high passives. Meeting it needs about a quarter more output current, which the 12 mW limit
-  does not hold. The attempts are in doc/failures.md. Rejection with the bank one code above
-  the found one (a row of our own) misses for the same cause. In every mismatch sample at tt
-  rejection holds 38 dB (38.22 dB at worst).
+- Rejection at 50 MHz misses 38 dB at the slow corners. The drawn OTA loses 1.5 dB of gain at
+  50 MHz to its wiring at ss_hot, because the Miller-side nets share one corridor with the
+  outputs, and the OTA sits below the plan's own floors there (37.1 dB DC gain, 779 MHz gain
+  x f at 10 MHz, 16.7 mS output gm, from `signoff sim sweeps/ota_blocks.toml ota_ac --corner
+  ss_hot` on commit 263a678). Rejection with the bank one code above the found one (a row of
+  our own) misses for the same cause. In every mismatch sample at tt rejection holds 38 dB
+  (38.22 dB at worst).
+- Above 100 MHz the response rises again to about 21 dB below in band near 630 MHz (the
+  rej_stop row of our own, at least 30 dB from 50 MHz to 1 GHz). A shunt capacitor at X made it
+  worse (doc/failures.md).
 - Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
 - IM3 on the model, a stretch row, misses -60 dBc at ss_cold, where the buffer's main branch
   carries 182 uA and two 100 uA-peak tones clip it (doc/model.md).
@@ -83,9 +87,9 @@ wire loads. The rows that still miss stand in signoff/pending, each with its rea
 The Python model of the filter (potis/model.py) is the channel's differential half circuit
 with Zx as built, the OTA as a fitted two-pole gain, the buffer's input impedance, current gain,
 output admittance and static transfer, and each bank as its fixed part plus its measured bit
-steps. The model bench builds it at each corner from its own block runs, calibrates the
-transistor filter beside it, and prints the error of the model's corner at the transistors'
-code (the model_f3db row), IM3 from long coherent two-tone records, the model's noise and the
+steps. The model bench builds it at each corner from its own block runs, runs the model's own
+search, sweeps the transistor filter at that code and the codes beside it, and prints the
+worst error of the model's corner (the model_f3db row), IM3 from long coherent two-tone records, the model's noise and the
 calibration residual under the kit's MIM matching. doc/model.md has its equations, block runs
 and figures.
 
@@ -130,7 +134,8 @@ listed in signoff/pending.
   and prints signoff/pending.
 - `make blocks` splits the noise by block at tt and ss_hot and the supply current by block
   at tt (doc/noise.md). `make crossings` runs the block benches at the crossings of the
-  specification's ranges (doc/crossings.md). `make -j4 records` runs the X-capacitance and
+  specification's ranges and at the process skew corners sf and fs, hot at 1.62 V and cold at
+  1.98 V (doc/crossings.md; the skew corners are not run yet). `make -j4 records` runs the X-capacitance and
   reference records (doc/records.md), and `make buffer-fit` the buffer's fit at every corner
   (doc/model.md). None of these runs in CI.
 - `make layout-png` draws the OTA's layout picture, and
@@ -157,7 +162,7 @@ in the filter's Zx network. The benches are:
 | bias | deck | gm Rs of the constant-gm core and every output current |
 | bank | deck | Ron C of every switch of every bank at its DC level, Cf also 0.2 V above |
 | ota_cm | deck | output common mode of the filter and replica OTAs after a supply ramp and from both rails |
-| model | command, potis.model_bench | block runs for the model, the model itself, and the transistor filter calibrated and swept beside it |
+| model | command, potis.model_bench | block runs for the model, the model itself, and the transistor filter swept beside it at the model's own code and the codes beside it |
 | ota_loops | deck, in signoff/ota.toml | the extracted OTA's differential loop in the Zx network at code 16 |
 | logic | command, potis.logic_bench | the Icarus bench of the search, which also fails on any unknown output after reset |
 | flow | command, potis.flow_bench | the search through the stock ORFS flow on sky130hd, timed at the slow and fast corners with a 5% derate |
@@ -170,8 +175,9 @@ bench), and the drawn OTA's input pair halves crossed (caught by LVS).
 
 A clean-clone CI run of commit 8168da5 took 48 minutes on 8 cores, over the 30 minutes that
 CI aims at, with a run of the crossings beside it for its first 20 minutes. The model bench and
-its planted fault add about 50 CPU-minutes, because each calibrates the transistor filter at
-every corner.
+its planted fault took about 50 CPU-minutes of that run, because each calibrated the transistor
+filter at every corner. They now sweep it by AC at the model's own code, which takes about
+35 seconds a corner.
 
 The noise of the clocked parts is not simulated: ngspice has no periodic noise analysis,
 and the noise figure is the channel's .noise with the calibration idle after done.

@@ -250,3 +250,14 @@ every other reference case found 6 at ss_cold, and 25 where the others found 26 
 aperture follows its input common mode (review case C3), and at 1.62 V the wider reference also
 leaves the precharge switches less gate drive. Not fixed. Holding the ramp before the strobe
 needs a new control line from the search.
+
+## Stop band peak near 600 MHz
+
+Above the OTA's crossing Zx no longer shorts X, and at tt at code 13 the transimpedance rises
+from 27.2 dBohm at 50 MHz to 44.9 dBohm near 630 MHz, 21.1 dB below in band (an AC run of the
+channel with the extracted OTA on commit 263a678). A shunt capacitor at each X node, which the
+synthesis can absorb by moving C1 and Cf (a1 + a2 = (2 - w0 Ri Cx) a1 a2 at fixed R), was tried
+first as an ideal 1.6, 3.2 and 4.8 pF in the same run. The least rejection fell to 19.6, 19.1 and
+19.4 dB and the peak moved down to 600, 560 and 530 MHz, so the peak is a resonance of the X
+node with an inductive path and not a lack of capacitance at X. Not fixed: damping the
+resonance or a passive pole at the output comes next, and the rej_stop row stands unmet.

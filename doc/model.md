@@ -2,8 +2,9 @@
 
 The model (potis/model.py) is the differential half circuit of one channel, written as three
 node equations and solved at every frequency. It takes its parameters from block runs at the
-same corner, and the model bench (potis/model_bench.py) compares its calibrated corner with the
-transistor filter's at the code that the transistor calibration found.
+same corner. The model bench (potis/model_bench.py) runs the model's own search on the replica
+bank and Rrep, and compares the model's corner with the transistor filter's by AC at that code
+and at the codes beside it. The worst of the three is f3db_err_pct.
 
 ## Equations
 
@@ -58,17 +59,19 @@ as in the chip and the drawn OTA extracted:
 |---|---|---|
 | passives | one resistor unit at 0.1 V; each bank cell at 10 MHz, top and bottom plate driven in turn at their DC levels, at code 0, each bit and the found code | unit resistance, Cfix, the five steps, plate parasitics |
 | buffer | potis_cgbuf with its outputs shorted differentially by a 0 V source, a noiseless Ri pair for its common mode, the mixer's 2 kohm and 2 pF | main branch current, Zin, beta and its pole, Yb, the DC transfer over +/-200 uA, the output noise current |
-| ota_zx | potis_zx at the found code, X held by the Ri pair at the buffer's level and driven by a current, ammeters in the OTA's input pins | A(s) in its own load, the OTA's input capacitance |
+| ota_zx | potis_zx at the model's own code, X held by the Ri pair at the buffer's level and driven by a current, ammeters in the OTA's input pins | A(s) in its own load, the OTA's input capacitance |
 | ota_noise | potis_ota open loop with 1 Gohm DC feedback into noiseless loads of 2R | differential input noise density |
 | wire loads | read from potis_channel.spice (cwxp) and potis_zx.spice (cwaip, cwmp) | Cx, Ca and Cm wire parts |
-| transistors | the filter bench's calibration with the search in d_cosim, then AC at the found code | f3db, Zt and rejection on transistors |
+| transistors | AC of the channel at the model's own code and the codes beside it, the code lines held by the bench | f3db, Zt and rejection on transistors |
 
 The buffer's transfer is taken from the Norton current with the mixer's 2 kohm in place, so
 that a clip shows as current lost into that resistor. The fit is the lowest polynomial order
 from 3 to 11 whose worst error stays under 1e-4 of 200 uA, which puts the fit's own error near
 -80 dBc.
 
-A run takes 4 to 6 minutes on one core, most of it in the calibration transient.
+A run takes about 35 seconds on one core at tt (`signoff sim signoff/potis.toml model --corner tt`
+on commit 263a678 with this bench). It calibrated the transistor filter before, which took 4 to 6
+minutes, and the transistor calibration itself is judged by the filter bench.
 
 ## Results at the corners
 
@@ -144,8 +147,8 @@ than the static figure. No transient two-tone run on transistors checks this.
   enters as their mean, which holds to first order.
 - The model builds Ri and R from the unit count of the design equations. A slip in those
   arrays is therefore a disagreement between model and transistors. The planted fault
-  t_network_short_by_a_unit (three units in the T-network's R) moves f3db_err_pct to 12.4% at
-  tt and 13.4% at ss_hot (`signoff sim signoff/potis.toml model --corner tt` and `--corner
-  ss_hot` on a patched copy of commit a838111).
-- The model bench and the planted fault add about 50 CPU-minutes to a CI run, because both
-  calibrate the transistor filter at every corner.
+  t_network_short_by_a_unit (three units in the T-network's R) moves f3db_err_pct to 13.0% at
+  tt and 14.5% at ss_hot (`signoff sim signoff/potis.toml model --corner tt,ss_hot` on a
+  patched copy of commit 263a678 with the AC comparison).
+- The model bench and its planted fault cost about 6 CPU-minutes of a CI run, now that neither
+  calibrates the transistor filter.
