@@ -75,8 +75,9 @@ wire loads. The rows that still miss stand in signoff/pending, each with its rea
   ss_hot` on commit 263a678). Rejection with the bank one code above the found one (a row of
   our own) misses for the same cause. In every mismatch sample at tt rejection holds 38 dB
   (38.22 dB at worst).
-- Above 100 MHz the response rises again to about 21 dB below in band near 630 MHz (the
-  rej_stop row of our own, at least 30 dB from 50 MHz to 1 GHz). A shunt capacitor at X made it
+- Above 100 MHz the response rises again, to 19.6 to 23.2 dB below in band over the five
+  corners, with its peak near 630 MHz at tt (the rej_stop row of our own, at least 30 dB from
+  50 MHz to 1 GHz, in the clean-clone CI run of commit 13a58af). A shunt capacitor at X made it
   worse (doc/failures.md).
 - Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
 - IM3 on the model, a stretch row, misses -60 dBc at ss_cold, where the buffer's main branch
@@ -173,11 +174,12 @@ the T-network's resistor one unit short (caught by model_f3db, since the model i
 the design's unit counts), the search keeping a bit on the wrong sense (caught by the logic
 bench), and the drawn OTA's input pair halves crossed (caught by LVS).
 
-A clean-clone CI run of commit 8168da5 took 48 minutes on 8 cores, over the 30 minutes that
-CI aims at, with a run of the crossings beside it for its first 20 minutes. The model bench and
-its planted fault took about 50 CPU-minutes of that run, because each calibrated the transistor
-filter at every corner. They now sweep it by AC at the model's own code, which takes about
-35 seconds a corner.
+A clean-clone CI run of commit 13a58af (`HOME=$(mktemp -d) bash .ci/run`) took 29 minutes on
+8 cores and ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/potis.toml,
+with every miss on the pending list. The run of commit 8168da5 took 48 minutes. The model bench
+and its planted fault took about 50 CPU-minutes of that, because each calibrated the transistor
+filter at every corner; they now sweep it by AC at the model's own code, about 35 seconds a
+corner.
 
 The noise of the clocked parts is not simulated: ngspice has no periodic noise analysis,
 and the noise figure is the channel's .noise with the calibration idle after done.
