@@ -220,8 +220,9 @@ corners named.
        depends on the replica's common mode: at tt one build found code 14 where 13 was
        nearer, about 0.2 LSB from a boundary.
      - Margin on f3db and f3db_mismatch
-     - Not fixed yet. Holding the ramp one phase before the strobe needs a new control line
-       from the search; listed in ``signoff/pending``.
+     - Not fixed yet. The strobe line already reaches the analog core, so a switch in each
+       Rrep path opened by it can hold the ramp with no change to the search; not built,
+       listed in ``signoff/pending``.
      - ``filter`` prints f3db at the found code and the nearest code (best_code).
    * - C4
      - The noise miss moved to ff_hot (31.1 nA), where the T-network carries 40% of the power.
@@ -331,3 +332,70 @@ bench; the Q loads' DC at ss_cold. Seen, with no row affected: at done the power
 replica's outputs rise to vdd for about 0.3 us, vcmo dips 8 to 12 mV and the filter's output
 common mode rises 50 to 80 mV, recovering within about 0.5 us. Not checked: mismatch samples,
 comparator offset and kickback, the Q loads at other corners, and the margin at code 31.
+
+Review of the whole build
+-------------------------
+
+The build with every block of the specification and the OTA drawn (commit 3028b0d) was read
+from its netlists, its layout and an extraction, with single benches at the five corners and at
+corners and samples that CI does not cover. Most of its findings are still open, and each
+stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - test or run
+   * - G1
+     - The drawn OTA loses 1.5 dB of open-loop gain at 50 MHz at ss_hot against its
+       schematic (28.27 against 29.78 dB), because its Miller-side nets share one corridor
+       with the outputs and carry about 190 fF to ground.
+     - Blocks rej50
+     - Open. A compact redraw with shielded, per-half tracks is not yet on the design.
+     - ``ota_ac`` in ``sweeps/ota_blocks.toml`` at ss_hot, extracted and ``--schematic``;
+       rej50 in the filter bench.
+   * - G2
+     - The response rises again above 100 MHz, to 19.6 to 23.2 dB below in band over the
+       five corners. A shunt capacitor at X made it worse (``doc/failures.md``).
+     - Far blockers
+     - Open. Damping of the resonance or a passive pole is not built.
+     - ``rej_stop`` row on the filter bench's rej_stop_db.
+   * - G3
+     - The calibrated corner's error terms add past 6% under mismatch at ff_hot and at the
+       crossing ff, 85 C, 1.62 V.
+     - Blocks f3db under mismatch
+     - Open, with calibration_aperture, replica_offset_slope and replica_switch_drops.
+     - None yet beyond f3db_mismatch at tt.
+   * - G4
+     - Noise under mismatch reaches 34.0 nA at tt and 46.1 nA at ff_hot. The bias core's
+       noise turns differential in the buffer's tails and their degeneration resistors.
+     - Blocks noise
+     - Open. The bias gate lines are not yet filtered.
+     - Filter bench with 20 samples at tt; listed as bias_noise_mismatch.
+   * - G5
+     - The corner carries the OTA's pull, which the replica does not see; at a skew corner
+       hot at low supply calibration landed at 9.07 MHz.
+     - Blocks f3db beyond the five corners
+     - Open.
+     - The skew corners sf and fs in ``make crossings``, not run yet.
+   * - G6
+     - The OTA is below the plan's floors at ss_hot: 37.1 dB DC gain, 779 MHz gain x f at
+       10 MHz, 16.7 mS output gm.
+     - Margin on rej50
+     - Open.
+     - ``ota_ac`` at ss_hot.
+   * - G7
+     - zt sits 0.02 dB inside its window at ff_hot.
+     - Margin on zt
+     - Open.
+     - zt row at five corners.
+   * - G8
+     - The calibration_aperture reason said that holding the ramp needs a new line from the
+       search; the strobe line already reaches the core.
+     - Honesty of the list
+     - Fixed in ``signoff/pending`` and the notes.
+     - Reading the pending list against ``spice/potis.spice``.

@@ -90,9 +90,9 @@ with Zx as built, the OTA as a fitted two-pole gain, the buffer's input impedanc
 output admittance and static transfer, and each bank as its fixed part plus its measured bit
 steps. The model bench builds it at each corner from its own block runs, runs the model's own
 search, sweeps the transistor filter at that code and the codes beside it, and prints the
-worst error of the model's corner (the model_f3db row), IM3 from long coherent two-tone records, the model's noise and the
-calibration residual under the kit's MIM matching. doc/model.md has its equations, block runs
-and figures.
+worst error of the model's corner (the model_f3db row), IM3 from long coherent two-tone
+records, the model's noise and the calibration residual under the kit's MIM matching.
+doc/model.md has its equations, block runs and figures.
 
 ## Records
 
@@ -136,8 +136,8 @@ listed in signoff/pending.
 - `make blocks` splits the noise by block at tt and ss_hot and the supply current by block
   at tt (doc/noise.md). `make crossings` runs the block benches at the crossings of the
   specification's ranges and at the process skew corners sf and fs, hot at 1.62 V and cold at
-  1.98 V (doc/crossings.md; the skew corners are not run yet). `make -j4 records` runs the X-capacitance and
-  reference records (doc/records.md), and `make buffer-fit` the buffer's fit at every corner
+  1.98 V (doc/crossings.md; the skew corners are not run yet). `make -j4 records` runs the
+  X-capacitance and reference records (doc/records.md), and `make buffer-fit` the buffer's fit at every corner
   (doc/model.md). None of these runs in CI.
 - `make layout-png` draws the OTA's layout picture, and
   `python3 tools/plot_datasheet.py build/signoff/potis CAPTION` the datasheet's curves, from

@@ -235,17 +235,19 @@ about 0.5 pF a side should be compensated in Rrep or budgeted against the 6% win
 These stand in the project's list of open items, each with its reason:
 
 - Rejection at 50 MHz misses 38 dB at the slow corners (ss_hot and ss_cold), also with the
-  bank one code high there, and at the crossing ff, 85 C, 1.62 V. Meeting it needs about a
-  quarter more OTA output current than the 12 mW limit holds.
+  bank one code high there, and at the crossing ff, 85 C, 1.62 V. The drawn OTA loses 1.5 dB
+  of gain at 50 MHz to its wiring at ss_hot, and the OTA sits below the plan's floors there.
 - Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
-- Above about 100 MHz the transimpedance rises again, to 42 to 46 dBohm near 0.5 GHz, because
-  the OTA runs out of gain and Zx no longer shorts X. Blockers there are rejected far less
+- Above about 100 MHz the transimpedance rises again, to 19.6 to 23.2 dB below in band over
+  the five corners (clean-clone CI run of commit 13a58af), because the OTA runs out of gain
+  and Zx no longer shorts X. Blockers there are rejected far less
   than at 50 MHz, and a chip should filter them before the mixer or after the outputs.
 - The comparator's aperture moves the found code by one near a code boundary, and with the
   reference at 0.60 V and 0.4 V span (doc/records.md). One code keeps the corner in its window.
 - Under mismatch the noise spreads from 26.6 to 34.0 nA over the 20 samples at tt, and an
-  earlier draw reached 43.7 nA in one sample, over 40% of it from the bias core. The noise row judges
-  the nominal run.
+  earlier draw reached 43.7 nA in one sample. The bias core's noise turns differential in the
+  buffer's tails and their degeneration resistors, whose bias lines are not yet filtered. The
+  noise row judges the nominal run.
 - The differential loop of the OTA has 44.2 to 44.9 degrees at ss, -40 C, 1.62 V with low
   passives at high codes (doc/crossings.md).
 - The replica's ramp carries the OTA's offset in its slope and two switch drops, which add

@@ -206,8 +206,11 @@ as 1/(Rs Cc) at high passives, while the differential margin is tightest at low 
 | 5 | output stage current +21% | 38.2 dB | about 1.2 mW more for I and Q, over the power limit |
 | 6 | cascode (indirect) compensation at equal Cc | 38.7 dB | DM margin 24 to 28 degrees, loads out of saturation at ff_hot |
 
-Meeting 38 dB needs about 25% more output current (near 0.9 mW for I and Q, which the 12 mW
-budget does not hold) or a compensation scheme with more headroom. The row stays unmet.
+These attempts read as if meeting 38 dB needed about 25% more output current. A later reading
+of the extraction showed otherwise: the drawn OTA loses 1.5 dB of gain at 50 MHz at ss_hot to
+its wiring (ota_ac, 28.27 dB extracted against 29.78 dB on the schematic, commit 263a678),
+because its Miller-side nets share one corridor with the outputs. The layout is the first
+cause. The row stays unmet.
 
 ## Noise at ff_hot
 
@@ -248,8 +251,9 @@ With the reference pair at 0.60 V common mode and 0.4 V span, calibration found 
 every other reference case found 6 at ss_cold, and 25 where the others found 26 at ff_cold
 (doc/records.md). The ramp still moves at 1 mV/ns at the strobe and the comparator's
 aperture follows its input common mode (review case C3), and at 1.62 V the wider reference also
-leaves the precharge switches less gate drive. Not fixed. Holding the ramp before the strobe
-needs a new control line from the search.
+leaves the precharge switches less gate drive. Not fixed. Holding the ramp at the strobe
+needs no new line from the search, because the strobe line already reaches the analog core; a
+switch in each Rrep path opened by it is not built yet.
 
 ## Stop band peak near 600 MHz
 

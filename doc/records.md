@@ -50,5 +50,6 @@ The ramp still moves at about 1 mV/ns when the comparator strobes, and the compa
 aperture depends on its input common mode, which follows the reference (review case C3). A
 wider reference at a higher common mode also leaves the precharge switches less gate drive
 at 1.62 V. Which of the two moves the code has not been separated. The fix, holding the ramp
-one phase before the strobe, needs a new control line from the search, and it stands in
-signoff/pending as calibration_aperture.
+at the strobe, needs no change to the search: the strobe line already reaches the analog core
+and rises at the end of the window, so a switch in each Rrep path opened by it would freeze
+the ramp. It is not built, and it stands in signoff/pending as calibration_aperture.
