@@ -59,12 +59,27 @@ def least_rejection(freq, magnitude, band_hz=100e3, start_hz=50e6, stop_hz=1e9):
     freq, magnitude = _checked(freq, magnitude)
     if np.any(magnitude <= 0):
         raise MeasureError("a magnitude is not positive")
-    if start_hz >= stop_hz or start_hz < freq[0] or stop_hz > freq[-1]:
-        raise MeasureError("the stop band lies outside the sweep")
     db = 20 * np.log10(magnitude)
+    return at(freq, db, band_hz) - _band_peak(freq, db, start_hz, stop_hz)[0]
+
+
+def _band_peak(freq, value, start_hz, stop_hz):
+    """Largest value from start_hz to stop_hz, the ends interpolated, and its frequency."""
+    if not start_hz < stop_hz or start_hz < freq[0] or stop_hz > freq[-1]:
+        raise MeasureError("the band lies outside the sweep")
     inside = (freq > start_hz) & (freq < stop_hz)
-    stop_band = np.concatenate(([at(freq, db, start_hz)], db[inside], [at(freq, db, stop_hz)]))
-    return at(freq, db, band_hz) - float(np.max(stop_band))
+    grid = np.concatenate(([start_hz], freq[inside], [stop_hz]))
+    band = np.concatenate(([at(freq, value, start_hz)], value[inside], [at(freq, value, stop_hz)]))
+    index = int(np.argmax(band))
+    return float(band[index]), float(grid[index])
+
+
+def peak(freq, magnitude, start_hz=50e6, stop_hz=1e9):
+    """Largest magnitude from start_hz to stop_hz and the frequency of the sweep point that holds it."""
+    freq, magnitude = _checked(freq, magnitude)
+    if np.any(magnitude < 0):
+        raise MeasureError("a magnitude is negative")
+    return _band_peak(freq, magnitude, start_hz, stop_hz)
 
 
 def integrated_rms(freq, density, start_hz, stop_hz):

@@ -77,6 +77,59 @@ def test_least_rejection_fails_when_the_sweep_stops_short():
         measure.least_rejection(FREQ[FREQ < 5e8], butterworth(FREQ[FREQ < 5e8], 10e6))
 
 
+# PEAK
+def resonance(freq, hz, quality):
+    """A second-order low pass, whose peak is quality / sqrt(1 - 1 / (4 quality^2))."""
+    ratio = freq / hz
+    return 1 / np.abs(1 - ratio ** 2 + 1j * ratio / quality)
+
+
+def test_peak_of_a_known_resonance():
+    value, hz = measure.peak(FREQ, resonance(FREQ, 500e6, 2.0))
+    assert value == pytest.approx(2.0 / np.sqrt(1 - 1 / 16), rel=1e-3)
+    assert hz == pytest.approx(500e6 * np.sqrt(1 - 1 / 8), rel=0.015)
+
+
+def test_peak_is_the_largest_not_the_least():
+    rising = 10.0 + 2 * np.pi * FREQ * 14e-9
+    value, hz = measure.peak(FREQ, rising)
+    assert value == pytest.approx(10.0 + 2 * np.pi * 1e9 * 14e-9, rel=1e-6)
+    assert hz == 1e9
+
+
+def test_peak_interpolates_the_band_start():
+    falling = 1e9 / FREQ
+    value, hz = measure.peak(FREQ, falling)
+    assert value == pytest.approx(20.0, rel=1e-3)
+    assert hz == 50e6
+
+
+@pytest.mark.parametrize("first, second", [(1.6, 1.2), (1.2, 1.6)])
+def test_peak_takes_the_higher_of_two_bumps(first, second):
+    response = sum(height * np.exp(-np.log(FREQ / hz) ** 2 / 0.01) for hz, height in ((150e6, first), (700e6, second)))
+    value, hz = measure.peak(FREQ, response)
+    assert value == pytest.approx(1.6, rel=1e-2)
+    assert hz == pytest.approx(150e6 if first > second else 700e6, rel=0.015)
+
+
+@pytest.mark.parametrize("freq, magnitude", [
+    (np.array([]), np.array([])),
+    (FREQ, FREQ[:-1]),
+    (FREQ, np.where(FREQ > 2e8, np.nan, 1.0)),
+    (FREQ[::-1], np.ones(FREQ.size)),
+    (FREQ, -np.ones(FREQ.size)),
+])
+def test_peak_fails_on_missing_or_garbled_input(freq, magnitude):
+    with pytest.raises(measure.MeasureError):
+        measure.peak(freq, magnitude)
+
+
+def test_peak_fails_when_the_sweep_stops_short():
+    short = FREQ[FREQ < 5e8]
+    with pytest.raises(measure.MeasureError):
+        measure.peak(short, np.ones(short.size))
+
+
 # NOISE
 def test_white_noise_integrates_to_density_times_root_bandwidth():
     density = np.full(FREQ.size, 1e-12)
