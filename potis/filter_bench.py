@@ -108,6 +108,49 @@ def noise(corner, code, noisy):
     return read_columns(corner.folder / f"{name}.txt", 1)
 
 
+def output_impedance(corner, code):
+    """The OTA's closed-loop output impedance in Zx and the buffer's current gain into X, at code.
+
+    The impedance is half the differential one, so it is the per-side figure that sits in
+    series with Cf. It comes from an AC current between aon and aop with the mixer's drive at
+    zero. The gain is the buffer's output current into X over the mixer's Norton current,
+    read through zero-volt taps between the buffer and X. Both come from one copy of the
+    cells and the SPICE levels.
+    """
+    # The loops bench imports this module, so its netlist tools are taken at run time.
+    from potis.loops_bench import add_lines, flat_circuit, rewire
+
+    text = flat_circuit(corner)
+    for side in ("p", "n"):
+        text = rewire(text, "potis_channel", "xbuf", f"out{side}", f"buf{side}")
+    text = add_lines(text, "potis_channel", ["vtapp bufp outp 0", "vtapn bufn outn 0"])
+    text = add_lines(text, "potis_zx", ["izout aon aop dc 0 ac {iinj}"])
+    circuit = corner.folder / "zout.spice"
+    circuit.write_text(text)
+
+    sweep = "ac dec 80 10meg 1g"
+    body = [".param mix=1 iinj=0", supplies(corner.vdd), MIXER.format(noisy=0, drive="{mix}"),
+            references(corner.vdd), *held_logic(code, corner.vdd), CORE, ".control", "set num_threads=1",
+            "save v(xcore.xch.xzx.aop) v(xcore.xch.xzx.aon) v.xcore.xch.vtapp#branch v.xcore.xch.vtapn#branch",
+            sweep, "let gain = mag(i(v.xcore.xch.vtapp) - i(v.xcore.xch.vtapn)) / 2", "wrdata buffer_gain.txt gain",
+            "alterparam mix=0", "alterparam iinj=1", "reset", sweep,
+            "let zout = mag(v(xcore.xch.xzx.aop) - v(xcore.xch.xzx.aon)) / 2", "wrdata ota_zout.txt zout", ".endc"]
+    run(corner, "zout", "\n".join(body), circuit=circuit)
+    freq, zout = read_columns(corner.folder / "ota_zout.txt", 1)
+    gain_freq, gain = read_columns(corner.folder / "buffer_gain.txt", 1)
+    if not np.array_equal(freq, gain_freq):
+        raise SimulationError("the two AC runs of the zout deck swept different points")
+    zout_peak, zout_hz = measure.peak(freq, zout)
+    gain_peak, gain_hz = measure.peak(freq, gain)
+    return {
+        "ota_zout50_ohm": measure.at(freq, zout, 50e6),
+        "ota_zout_peak_ohm": zout_peak,
+        "ota_zout_peak_mhz": zout_hz / 1e6,
+        "buffer_gain_peak": gain_peak,
+        "buffer_gain_peak_mhz": gain_hz / 1e6,
+    }
+
+
 def main():
     corner = Corner()
     code, cycles = calibrate(corner)
@@ -137,6 +180,7 @@ def main():
         freq, density = noise(corner, code, noisy)
         figures[name] = measure.integrated_rms(freq, density, 10e3, 10e6) * 1e9
 
+    figures |= output_impedance(corner, code)
     print_figures(figures)
 
 

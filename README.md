@@ -155,7 +155,7 @@ in the filter's Zx network. The benches are:
 
 | bench | kind | what it does |
 |---|---|---|
-| filter | command, potis.filter_bench | calibrates on transistors with the search in d_cosim, then AC at the found code and the codes beside it, and .noise with the mixer resistor noiseless and noisy |
+| filter | command, potis.filter_bench | calibrates on transistors with the search in d_cosim, then AC at the found code and the codes beside it, and .noise with the mixer resistor noiseless and noisy; also prints the OTA's closed-loop output impedance in Zx (per side, at 50 MHz and its peak to 1 GHz) and the buffer's current-gain peak into X |
 | zin | deck | AC of the IP alone at code 16 |
 | chain | deck and potis.chain_post | power-up, calibration, a 1 MHz tone with a 50 MHz blocker, supply currents after done |
 | loops | command, potis.loops_bench | voltage and current injection at one break per loop, in copies of the netlists |
