@@ -206,11 +206,15 @@ as 1/(Rs Cc) at high passives, while the differential margin is tightest at low 
 | 5 | output stage current +21% | 38.2 dB | about 1.2 mW more for I and Q, over the power limit |
 | 6 | cascode (indirect) compensation at equal Cc | 38.7 dB | DM margin 24 to 28 degrees, loads out of saturation at ff_hot |
 
-These attempts read as if meeting 38 dB needed about 25% more output current. A later reading
-of the extraction showed otherwise: the drawn OTA loses 1.5 dB of gain at 50 MHz at ss_hot to
-its wiring (ota_ac, 28.27 dB extracted against 29.78 dB on the schematic, commit 263a678),
-because its Miller-side nets share one corridor with the outputs. The layout is the first
-cause. The row stays unmet.
+These attempts read as if meeting 38 dB needed about 25% more output current, and a later
+note blamed the layout first. Neither is the cause. Out of band the blocker current flows from X
+through Cf into the OTA's output, so rejection is Ri over the OTA's closed-loop output
+impedance in Zx. On the OTA's schematic at ss_hot that impedance is 11.4 ohm at 50 MHz (the
+filter bench's ota_zout50_ohm at code 5, commit b58f434), and in the design review's what-if
+run on commit b075454 an ideal unity buffer between the OTA and the network gave 44.6 dB where
+the OTA gave 37.7 dB. The schematic misses alone. The drawn
+OTA's wiring costs about 1.5 dB more (ota_ac at ss_hot, 28.27 dB extracted against 29.78 dB on
+the schematic, commit 263a678), so the layout is the second cause.
 
 ## Noise at ff_hot
 
@@ -261,7 +265,15 @@ Above the OTA's crossing Zx no longer shorts X, and at tt at code 13 the transim
 from 27.2 dBohm at 50 MHz to 44.9 dBohm near 630 MHz, 21.1 dB below in band (an AC run of the
 channel with the extracted OTA on commit 263a678). A shunt capacitor at each X node, which the
 synthesis can absorb by moving C1 and Cf (a1 + a2 = (2 - w0 Ri Cx) a1 a2 at fixed R), was tried
-first as an ideal 1.6, 3.2 and 4.8 pF in the same run. The least rejection fell to 19.6, 19.1 and
-19.4 dB and the peak moved down to 600, 560 and 530 MHz, so the peak is a resonance of the X
-node with an inductive path and not a lack of capacitance at X. Not fixed: damping the
-resonance or a passive pole at the output comes next, and the rej_stop row stands unmet.
+as an ideal 1.6, 3.2 and 4.8 pF in the same run. The least rejection fell to 19.6, 19.1 and
+19.4 dB and the peak moved down to 600, 560 and 530 MHz.
+
+The peak is not a resonance of the X node. In the design review's what-if runs on commit
+b075454, cancelling X's own capacitance moved the figure by 0.12 dB and left the peak where it
+was, and the impedance of Zx rises steadily with frequency. X sees the OTA's closed-loop output impedance through Cf, which is inductive above
+the OTA's crossing with a rising resistance (92.7 ohm at 1 GHz at tt, 119.6 ohm at 750 MHz at
+ss_hot, the filter bench's ota_zout_peak_ohm with the extracted OTA on commit b58f434), times the buffer's current
+gain into X, which peaks at 1.64 near 516 MHz at tt (buffer_gain_peak, same run) where the mixer's 2 pF
+meets the buffer's inductive input. A shunt capacitor at X only tunes the buffer's peak lower.
+Not fixed: the cure is a lower OTA output impedance above 100 MHz and a buffer whose current gain
+stays near 1 above 300 MHz, and the rej_stop row stands unmet.
