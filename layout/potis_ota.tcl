@@ -2,6 +2,7 @@
 # MOS nets are drain gate source body. A resistor lists its two ends and its body and is
 # drawn as nf legs in series, a MIM capacitor lists its top plate and then its bottom plate.
 # Halves of a split device keep the schematic name with a letter, so LVS merges them.
+# Flags: wide gives a MOS wide source and drain bars, bare leaves out its own guard ring.
 set devices {
     {MB1   pfet_01v8_lvt 16    1    1  {pb pb vdd vdd}}
     {MB2   pfet_01v8     4     0.15 1  {ibp pd pb vdd}}
@@ -12,7 +13,7 @@ set devices {
     {MB9   nfet_01v8     12.6  1    2  {vbd nb vss vss}}
     {MB10  pfet_01v8     4.5   0.15 1  {vbr vbo vdd vdd}}
     {MB17  pfet_01v8_lvt 40    0.5  4  {vbd vss vbr vbr}}
-    {R8    res_high_po   0.35  38   1  {vbo vbd vss}}
+    {R8    res_high_po   0.35  38   4  {vbo vbd vss}}
     {MB16  pfet_01v8_lvt 8     1    1  {vbo pb vdd vdd}}
     {C7    cap_mim_m3_1  10    10   1  {vbd vdd}}
     {MB11  pfet_01v8     1     0.15 1  {vbo pdb vdd vdd}}
@@ -26,23 +27,27 @@ set devices {
     {M1d   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
     {M1e   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
     {M1f   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
-    {DP1   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd}}
-    {M2a   pfet_01v8_lvt 120   0.35 12 {ap inp tail vdd}}
-    {M3a   pfet_01v8_lvt 120   0.35 12 {an inn tail vdd}}
-    {M3b   pfet_01v8_lvt 120   0.35 12 {an inn tail vdd}}
-    {M2b   pfet_01v8_lvt 120   0.35 12 {ap inp tail vdd}}
-    {DP2   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd}}
-    {M8a   nfet_01v8     40    1    10 {an nl sn vss}}
-    {M9a   nfet_01v8     40    1    10 {ap nl sp vss}}
-    {M8b   nfet_01v8     40    1    10 {an nl sn vss}}
-    {M9b   nfet_01v8     40    1    10 {ap nl sp vss}}
-    {M8c   nfet_01v8     40    1    10 {an nl sn vss}}
-    {M9c   nfet_01v8     40    1    10 {ap nl sp vss}}
-    {R9    res_high_po   1.41  1.7  1  {sn vss vss}}
+    {DP1   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd} bare}
+    {DP2   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd} bare}
+    {DP3   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd} bare}
+    {DP4   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd} bare}
+    {M2a   pfet_01v8_lvt 120   0.35 12 {ap inp tail vdd} bare}
+    {M3a   pfet_01v8_lvt 120   0.35 12 {an inn tail vdd} bare}
+    {M3b   pfet_01v8_lvt 120   0.35 12 {an inn tail vdd} bare}
+    {M2b   pfet_01v8_lvt 120   0.35 12 {ap inp tail vdd} bare}
+    {M9a   nfet_01v8     40    1    5  {ap nl sp vss}}
+    {M9b   nfet_01v8     40    1    5  {ap nl sp vss}}
+    {M9c   nfet_01v8     40    1    5  {ap nl sp vss}}
+    {M8a   nfet_01v8     40    1    5  {an nl sn vss}}
+    {M8b   nfet_01v8     40    1    5  {an nl sn vss}}
+    {M8c   nfet_01v8     40    1    5  {an nl sn vss}}
     {R10   res_high_po   1.41  1.7  1  {sp vss vss}}
+    {R9    res_high_po   1.41  1.7  1  {sn vss vss}}
 
     {MB21  nfet_01v8     4     1    1  {nl nl sr1 vss}}
-    {RD    res_high_po   1.41  51   30 {sr1 vss vss}}
+    {RDa   res_high_po   1.41  17   10 {sr1 sra vss}}
+    {RDb   res_high_po   1.41  17   10 {sra srb vss}}
+    {RDc   res_high_po   1.41  17   10 {srb vss vss}}
     {R11   res_high_po   0.35  400  25 {ncm ncs vss}}
     {C8    cap_mim_m3_1  31    31   1  {ncs vss}}
     {M6    nfet_01v8_lvt 4     0.5  1  {cs ncs vss vss}}
@@ -51,26 +56,24 @@ set devices {
     {MB24  pfet_01v8_lvt 8     1    1  {nl pm vdd vdd}}
     {MB22  nfet_01v8     0.42  0.15 1  {nl pd vss vss}}
 
-    {M12a  nfet_01v8_lvt 80    0.15 8  {outp ap vss vss} wide}
-    {M13a  nfet_01v8_lvt 80    0.15 8  {outn an vss vss} wide}
-    {M13b  nfet_01v8_lvt 80    0.15 8  {outn an vss vss} wide}
-    {M12b  nfet_01v8_lvt 80    0.15 8  {outp ap vss vss} wide}
+    {M12   nfet_01v8_lvt 160   0.15 16 {outp ap vss vss} wide}
+    {M13   nfet_01v8_lvt 160   0.15 16 {outn an vss vss} wide}
     {M14a  pfet_01v8     72    0.15 16 {outp hp vdd vdd} wide}
+    {M14b  pfet_01v8     72    0.15 16 {outp hp vdd vdd} wide}
     {M15a  pfet_01v8     72    0.15 16 {outn hn vdd vdd} wide}
     {M15b  pfet_01v8     72    0.15 16 {outn hn vdd vdd} wide}
-    {M14b  pfet_01v8     72    0.15 16 {outp hp vdd vdd} wide}
     {C1    cap_mim_m3_1  31    31   1  {hp ap}}
     {C2    cap_mim_m3_1  31    31   1  {hn an}}
-    {R1    res_high_po   0.35  200  5  {vbo hp vss}}
-    {R2    res_high_po   0.35  200  5  {vbo hn vss}}
+    {R1    res_high_po   0.35  200  8  {vbo hp vss}}
+    {R2    res_high_po   0.35  200  8  {vbo hn vss}}
 
     {R3    res_high_po   1.41  1.5  1  {ap zp vss}}
     {R4    res_high_po   1.41  1.5  1  {an zn vss}}
     {C3    cap_mim_m3_1  9     9    1  {zp outp}}
     {C4    cap_mim_m3_1  9     9    1  {zn outn}}
 
-    {R5    res_high_po   0.35  20   1  {outp cms vss}}
-    {R6    res_high_po   0.35  20   1  {outn cms vss}}
+    {R5    res_high_po   0.35  20   2  {outp cms vss}}
+    {R6    res_high_po   0.35  20   2  {outn cms vss}}
     {C5    cap_mim_m3_1  8.7   8.7  1  {outp cms}}
     {C6    cap_mim_m3_1  8.7   8.7  1  {outn cms}}
     {M16a  pfet_01v8_lvt 32    1    2  {ct pb vdd vdd}}
@@ -92,28 +95,57 @@ set devices {
 }
 
 # FLOORPLAN
-# Rows from the bottom up, mirrored about the corridor (|) that holds the signal spines.
-# Every pin rises on metal3 into the channel above its row, where each net has one metal4
-# track. Other nets in more than one channel are joined by a metal3 spine on the left.
+# Rows from the bottom up, each given as its left half from the outer edge inwards, then its
+# centre from left to right. The right half is the mirror image of the left, drawn from the
+# twin of each device.
+set twins {
+    M12 M13  M22 M23  M24 M25  M11 M10  R10 R9  M9a M8a  M9b M8b  M9c M8c
+    C1 C2  R1 R2  R3 R4  C3 C4  R5 R6  C5 C6  M14a M15a  M14b M15b  M18 M19
+    DP1 DP2  M2a M3a  DP3 DP4  M3b M2b
+    M1a M1b  M1c M1d  M1e M1f  M16a M16b  MB1 MB4  MB23 MB24  M6 M7  M5 M20
+    MB13 MB14  M21 MB22  MB3 MB11  MB17 M17  MB2 MB18  MB10 MB12  RDb RDc
+}
+set net_twins {ap an zp zn hp hn outp outn sp sn inp inn}
+
 set rows {
-    {MB13 MB14 MB18 MB5 MB9 MB21 MB22 M21 | M6 M7 M20 M5 RD R11 C8}
-    {M24 M10 R9 M8a M9a M8b M9b M8c M9c R10 M11 M25 | M22 R3 C3 M12a M13a M13b M12b C4 R4 M23}
-    {R8 R1 R5 C5 C1 | M14a M15a M15b M14b C2 C6 R6 R2}
-    {R7 M17 M19 | DP1 M2a M3a M3b M2b DP2 M18 MB12}
-    {MB17 MB10 MB2 MB3 MB11 MB23 MB24 C7 | M1a MB1 M1b MB4 M1c M16a M1d M16b M1e MB16 M1f}
+    {{M12 R10 M9a M9b M9c} {MB5 MB9 MB21 RDa}}
+    {{C3 R3 C1 R1} {C8}}
+    {{M14a M14b M22 R5 C5 M18} {R11}}
+    {{RDb M24 M11 M6 M5 DP3 M3b} {}}
+    {{MB13 M21 MB3 MB23 M16a DP1 M2a} {}}
+    {{M1e M1c M1a MB1 MB17 MB2 MB10} {R8 C7 MB16 R7}}
 }
 
-set trunk_width {vdd 2.0 vss 2.0 outp 1.5 outn 1.5}
-set spine_width {vdd 3.0 vss 3.0 outp 1.5 outn 1.5}
+# Metal5 spines join a net's tracks in different channels. A half's spine sits at the centre
+# of the named device, so it moves with the placement.
+set spine_anchor {ap M9c outp M14a hp M14b zp R3}
+
+set trunk_width {vdd 2.0 vss 2.0 outp 1.0 outn 1.0}
 set ports {vdd vss inp inn outp outn vcm ibp pd}
 
+# Channel classes from the bottom of a channel up, so that a full-width supply track always
+# runs between the outputs and the Miller-side nets.
+set output_nets {outp outn cms}
+set supply_nets {vss vdd}
+set miller_nets {ap an zp zn hp hn sp sn}
+
 # HELPERS
+# Every shape goes through rect. While a right-half device is drawn, mirror is set and
+# the shape lands mirrored about the axis at x = 0.
+set mirror 0
+
 proc ongrid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    global mirror
+    set x1 [ongrid $x1]
+    set x2 [ongrid $x2]
+    if {$mirror} {
+        lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
+    }
+    box ${x1}um [ongrid $y1]um ${x2}um [ongrid $y2]um
     paint $layer
 }
 
@@ -143,10 +175,34 @@ proc width_of {table net default} {
     return $default
 }
 
+# The kit's generator places its cell at the box. A mirrored cell is made clear of its twin
+# (Magic refuses a copy on itself), moved to the mirror image of the twin's place and flipped,
+# which keeps its bounding box.
+proc generate {x y cell name args} {
+    global mirror
+    set aside [expr {$mirror ? 2000 : 0}]
+    box [ongrid $x]um [ongrid [expr {$y + $aside}]]um [ongrid $x]um [ongrid [expr {$y + $aside}]]um
+    magic::gencell sky130::sky130_fd_pr__$cell $name {*}$args
+    if {$mirror} {
+        select cell $name
+        lassign [select bbox] left bottom right top
+        set shift [expr {-$right - $left}]
+        if {$shift > 0} {
+            move e ${shift}i
+        } elseif {$shift < 0} {
+            move w [expr {-$shift}]i
+        }
+        move s [expr {$aside * 200}]i
+        sideways
+    }
+    select clear
+}
+
 # GEOMETRY
 # Offsets of the kit's generators, measured from the guard ring's centre line at the
 # placement point: diffusion starts 0.425 um in, the first source/drain strip is centred at
-# 0.57 um, the ring clears the diffusion by 0.83 um (PMOS) or 0.785 um (NMOS).
+# 0.57 um, the ring clears the diffusion by 0.83 um (PMOS) or 0.785 um (NMOS). A bare device
+# keeps the same offsets, and the shared ring is drawn on those centre lines.
 proc mos_geometry {type w l nf wide} {
     set finger [expr {double($w) / $nf}]
     if {$nf == 1} {
@@ -191,12 +247,40 @@ proc cap_geometry {w l} {
     return [dict create pin_y $pin_y xlo -0.3 xhi [expr {$w + 2.7}] ylo -0.3 yhi [expr {$pin_y + 0.6}]]
 }
 
-proc geometry {type w l nf wide} {
+proc geometry {name} {
+    global device
+    lassign [dict get $device $name] type w l nf nets flag
     switch -glob $type {
         res_* {return [res_geometry $w $l $nf]}
         cap_* {return [cap_geometry $w $l]}
-        default {return [mos_geometry $type $w $l $nf $wide]}
+        default {return [mos_geometry $type $w $l $nf [expr {$flag eq "wide"}]]}
     }
+}
+
+proc gap_after {name} {
+    global device
+    return [expr {[string match cap_* [lindex [dict get $device $name] 0]] ? 2.0 : 1.0}]
+}
+
+# A twin pair takes the room of the larger of the two.
+proc span_of {name} {
+    global twin
+    set span 0.0
+    foreach one [dict get $twin $name] {
+        set g [geometry $one]
+        set span [expr {max($span, [dict get $g xhi] - [dict get $g xlo] + [gap_after $one])}]
+    }
+    return $span
+}
+
+proc height_of {name} {
+    global twin
+    set height 0.0
+    foreach one [dict get $twin $name] {
+        set g [geometry $one]
+        set height [expr {max($height, [dict get $g yhi] - [dict get $g ylo])}]
+    }
+    return $height
 }
 
 # DRAWING
@@ -210,12 +294,15 @@ proc body_tap {x y ring_y net} {
     return [list $net [expr {$x - 0.1}] $tap_y 0.5]
 }
 
-proc draw_mos {name type w l nf nets wide x y} {
-    set g [geometry $type $w $l $nf $wide]
+proc draw_mos {name type w l nf nets flag x y} {
+    set g [mos_geometry $type $w $l $nf [expr {$flag eq "wide"}]]
     dict with g {}
     lassign $nets drain gate source body
-    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
-    magic::gencell sky130::sky130_fd_pr__$type $name w [ongrid $finger] l $l nf $nf guard 1 full_metal 1
+    if {$flag eq "bare"} {
+        generate [expr {$x + 0.245}] [expr {$y + $margin - 0.5}] $type $name w [ongrid $finger] l $l nf $nf guard 0 full_metal 1
+    } else {
+        generate $x $y $type $name w [ongrid $finger] l $l nf $nf guard 1 full_metal 1
+    }
 
     # gate rows and their riser
     foreach row [list 0.395 [expr {$ring_y - 0.625}]] {
@@ -251,11 +338,14 @@ proc draw_mos {name type w l nf nets wide x y} {
     stack [expr {$x + $drain_x}] [expr {$drain_bar + $bar / 2}] m2 $cut
     stack [expr {$x + $source_x}] [expr {$source_bar + $bar / 2}] m2 $cut
 
-    return [list \
-        [body_tap $x $y $ring_y $body] \
+    set pins [list \
         [list $gate [expr {$x + $gate_x}] $gate_y 0.5] \
         [list $drain [expr {$x + $drain_x}] [expr {$drain_bar + $bar / 2}] $stub] \
         [list $source [expr {$x + $source_x}] [expr {$source_bar + $bar / 2}] $stub]]
+    if {$flag ne "bare"} {
+        lappend pins [body_tap $x $y $ring_y $body]
+    }
+    return $pins
 }
 
 # Legs are joined at alternate ends. A resistor that carries current has as many legs as the
@@ -265,8 +355,7 @@ proc draw_res {name w l nf nets x y} {
     dict with g {}
     lassign $nets first second body
     set kind [string map {. p} [format %.2f $w]]
-    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_$kind $name l [ongrid $leg] nx $nf guard 1 full_metal 1
+    generate $x $y res_high_po_$kind $name l [ongrid $leg] nx $nf guard 1 full_metal 1
 
     # With an even count both ends are at the bottom, so the two pins leave at different
     # heights of their pads.
@@ -283,21 +372,20 @@ proc draw_res {name w l nf nets x y} {
     }
     set first_pad [expr {$x + 0.565 + $w / 2.0}]
     set last_pad [expr {$first_pad + ($nf - 1) * $pitch}]
-    set last_y $high
-    foreach {pad_x pad_y} [list $first_pad $low $last_pad $last_y] {
+    foreach {pad_x pad_y} [list $first_pad $low $last_pad $high] {
         square metal1 $pad_x $pad_y 0.6
         square metal2 $pad_x $pad_y 0.6
         square via1 $pad_x $pad_y 0.4
     }
     rect metal2 $first_pad [expr {$low - 0.3}] [expr {$x + $first_x + 0.3}] [expr {$low + 0.3}]
-    rect metal2 $last_pad [expr {$last_y - 0.3}] [expr {$x + $second_x + 0.3}] [expr {$last_y + 0.3}]
+    rect metal2 $last_pad [expr {$high - 0.3}] [expr {$x + $second_x + 0.3}] [expr {$high + 0.3}]
     stack [expr {$x + $first_x}] $low m2 0.4
-    stack [expr {$x + $second_x}] $last_y m2 0.4
+    stack [expr {$x + $second_x}] $high m2 0.4
 
     return [list \
         [body_tap $x $y $ring_y $body] \
         [list $first [expr {$x + $first_x}] $low 0.5] \
-        [list $second [expr {$x + $second_x}] $last_y 0.5]]
+        [list $second [expr {$x + $second_x}] $high 0.5]]
 }
 
 # The top plate is taken up on metal4 and dropped to metal3 clear of the MIM (capm.11), the
@@ -306,8 +394,7 @@ proc draw_cap {name w l nets x y} {
     set g [cap_geometry $w $l]
     dict with g {}
     lassign $nets top bottom
-    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax [expr {max(30, $w)}] lmax [expr {max(30, $l)}]
+    generate $x $y cap_mim_m3_1 $name w $w l $l wmax [expr {max(30, $w)}] lmax [expr {max(30, $l)}]
 
     set top_x [expr {$x + $w / 2.0}]
     set top_y [expr {$y + $pin_y}]
@@ -321,124 +408,264 @@ proc draw_cap {name w l nets x y} {
         [list $bottom [expr {$x + $w + 2.15}] [expr {$y + $l + 0.4}] 0.5]]
 }
 
-proc draw {name x y} {
-    global device
-    lassign [dict get $device $name] type w l nf nets wide
+# A right-half device is drawn from its twin's place, mirrored.
+proc draw {name x y flip} {
+    global device mirror
+    lassign [dict get $device $name] type w l nf nets flag
+    set mirror $flip
     switch -glob $type {
-        res_* {return [draw_res $name $w $l $nf $nets $x $y]}
-        cap_* {return [draw_cap $name $w $l $nets $x $y]}
-        default {return [draw_mos $name $type $w $l $nf $nets $wide $x $y]}
+        res_* {set pins [draw_res $name $w $l $nf $nets $x $y]}
+        cap_* {set pins [draw_cap $name $w $l $nets $x $y]}
+        default {set pins [draw_mos $name $type $w $l $nf $nets $flag $x $y]}
     }
-}
-
-# Signal nets alternate with supplies and bias lines in a channel. Where the quiet nets run
-# out, two signal tracks are set further apart.
-set signals {ap outp zp hp kp inp sp an outn zn hn kn inn sn}
-set pairs {ap an outp outn zp zn hp hn kp kn inp inn sp sn}
-
-proc track_order {nets} {
-    global signals
-    set found {}
-    foreach net $signals {
-        if {$net in $nets} {
-            lappend found $net
-        }
+    set mirror 0
+    if {$flip} {
+        set pins [lmap pin $pins {lreplace $pin 1 1 [expr {-[lindex $pin 1]}]}]
     }
-    set quiet [lmap net $nets {expr {$net in $found ? [continue] : $net}}]
-    set order {}
-    while {[llength $found] || [llength $quiet]} {
-        if {[llength $found]} {
-            lappend order [lindex $found 0]
-            set found [lrange $found 1 end]
-        }
-        if {[llength $quiet]} {
-            lappend order [lindex $quiet 0]
-            set quiet [lrange $quiet 1 end]
-        }
-    }
-    return $order
+    return $pins
 }
 
 # PLANNING
 set device [dict create]
 foreach entry $devices {
     lassign $entry name type w l nf nets flag
-    dict set device $name [list $type $w $l $nf $nets [expr {$flag eq "wide"}]]
+    dict set device $name [list $type $w $l $nf $nets $flag]
+}
+# Every name maps to itself and its twin, if it has one.
+set twin [dict create]
+foreach {first second} $twins {
+    dict set twin $first [list $first $second]
+}
+foreach entry $devices {
+    set name [lindex $entry 0]
+    if {![dict exists $twin $name]} {
+        dict set twin $name [list $name]
+    }
+}
+set net_twin [dict create]
+foreach {first second} $net_twins {
+    dict set net_twin $first $second
+    dict set net_twin $second $first
 }
 
 proc nets_of {name} {
     global device
-    set nets [lindex [dict get $device $name] 4]
-    return [lsort -unique $nets]
+    return [lsort -unique [lindex [dict get $device $name] 4]]
 }
 
+proc part_width {names} {
+    set width 0.0
+    foreach name $names {
+        set width [expr {$width + [span_of $name]}]
+    }
+    return $width
+}
+
+# Left halves end at the centre part, whose devices are set in the middle of the row.
+set plan {}
+set cell_width 0.0
+foreach row $rows {
+    lassign $row left centre
+    set centre_width [part_width $centre]
+    set x [expr {-$centre_width / 2 - [part_width $left]}]
+    set places {}
+    foreach name $left {
+        lappend places $name $x
+        set x [expr {$x + [span_of $name]}]
+    }
+    set x [expr {-$centre_width / 2 + 0.5}]
+    foreach name $centre {
+        lappend places $name $x
+        set x [expr {$x + [span_of $name]}]
+    }
+    set height [tcl::mathfunc::max 0 {*}[lmap name [concat $left $centre] {height_of $name}]]
+    set cell_width [expr {max($cell_width, 2 * [part_width $left] + $centre_width + 1.0)}]
+    lappend plan [list $places $height]
+}
+set edge [expr {$cell_width / 2 + 1.0}]
+
+proc centre_of {name} {
+    global plan
+    foreach row $plan {
+        set places [lindex $row 0]
+        if {[dict exists $places $name]} {
+            set g [geometry $name]
+            return [expr {[dict get $places $name] + ([dict get $g xhi] - [dict get $g xlo]) / 2}]
+        }
+    }
+    error "$name is not placed"
+}
+
+
+# SPINES
+# A net with pins in more than one row gets metal5 spines. The supplies have one at each edge
+# of the cell, a half's net one at its anchor, mirrored for its twin, and any other net one
+# at the mean of its devices, moved clear of the spines already set.
 set net_rows [dict create]
 set index 0
 foreach row $rows {
-    foreach name [lsearch -all -inline -not -exact $row |] {
-        foreach net [nets_of $name] {
-            dict lappend net_rows $net $index
+    foreach name [concat {*}$row] {
+        foreach one [dict get $twin $name] {
+            foreach net [nets_of $one] {
+                dict set net_rows $net $index 1
+            }
         }
     }
     incr index
 }
 
-proc spans_rows {net} {
-    global net_rows
-    return [expr {[llength [lsort -unique [dict get $net_rows $net]]] > 1}]
+proc class_of {net} {
+    global output_nets supply_nets miller_nets
+    if {$net in $output_nets} {return 0}
+    if {$net in $supply_nets} {return 1}
+    if {$net in $miller_nets} {return 3}
+    return 2
 }
 
-proc gap_after {type} {
-    return [expr {[string match cap_* $type] ? 2.0 : 1.0}]
+set spine_pitch 3.2
+set spine_x [dict create \
+    vss [list [expr {-$edge + 1.0}] [expr {$edge - 1.0}]] \
+    vdd [list [expr {-$edge + 1.0 + $spine_pitch}] [expr {$edge - 1.0 - $spine_pitch}]]]
+dict for {net anchor} $spine_anchor {
+    set x [centre_of $anchor]
+    dict set spine_x $net [list $x]
+    dict set spine_x [dict get $net_twin $net] [list [expr {-$x}]]
 }
 
-# The halves of each signal pair take mirrored places in the corridor, the first half on the
-# left and its partner as far right, so their trunks match.
-set corridor_nets {}
-foreach {first second} $pairs {
-    if {[dict exists $net_rows $first] && [spans_rows $first]} {
-        lappend corridor_nets $first $second
-    }
-}
-set left_half [lmap {first second} $corridor_nets {set first}]
-set right_half [lreverse [lmap {first second} $corridor_nets {set second}]]
-set corridor_order [concat $left_half $right_half]
-set corridor 2.0
-foreach net $corridor_order {
-    set corridor [expr {$corridor + [width_of $spine_width $net 0.6] + 1.6}]
-}
-
-# Each row is split at its corridor mark, and the two sides are set against the corridor.
-set row_sides {}
-foreach row $rows {
-    set sides {}
-    foreach part [split [join $row " "] |] {
-        set width 0.0
-        foreach name $part {
-            lassign [dict get $device $name] type w l nf nets wide
-            set g [geometry $type $w $l $nf $wide]
-            set width [expr {$width + [dict get $g xhi] - [dict get $g xlo] + [gap_after $type]}]
+proc clear_of_spines {x} {
+    global spine_x spine_pitch
+    foreach xs [dict values $spine_x] {
+        foreach other $xs {
+            if {abs($x - $other) < $spine_pitch} {return 0}
         }
-        lappend sides [list $part $width]
     }
-    lappend row_sides $sides
+    return 1
 }
-set axis [expr {[tcl::mathfunc::max {*}[lmap sides $row_sides {lindex $sides 0 1}]] + $corridor / 2}]
 
-set spine_x [dict create]
-set x [expr {$axis - $corridor / 2 + 1.0}]
-foreach net $corridor_order {
-    set width [width_of $spine_width $net 0.6]
-    dict set spine_x $net [expr {$x + 0.8 + $width / 2}]
-    set x [expr {$x + $width + 1.6}]
-}
-set left -2.0
-foreach net [track_order [dict keys $net_rows]] {
-    if {[spans_rows $net] && ![dict exists $spine_x $net]} {
-        set width [width_of $spine_width $net 0.6]
-        dict set spine_x $net [expr {$left - $width / 2}]
-        set left [expr {$left - $width - 0.8}]
+foreach net [lsort [dict keys $net_rows]] {
+    if {[dict size [dict get $net_rows $net]] < 2 || [dict exists $spine_x $net]} continue
+    set centres {}
+    foreach name [dict keys $device] {
+        if {$net in [nets_of $name]} {
+            foreach row $plan {
+                if {[dict exists [lindex $row 0] $name]} {
+                    lappend centres [centre_of $name]
+                }
+            }
+            foreach {first second} $twins {
+                if {$second eq $name} {
+                    lappend centres [expr {-[centre_of $first]}]
+                }
+            }
+        }
     }
+    set want [ongrid [expr {[tcl::mathop::+ {*}$centres] / [llength $centres]}]]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$want + (($step % 2) ? 1 : -1) * ($step / 2) * 0.4}]
+        if {[clear_of_spines $x]} break
+    }
+    dict set spine_x $net [list $x]
+}
+
+# CHANNELS
+# Pins rise on metal3 into the channel above their row, where each net has a metal4 track.
+# Tracks are packed into slots by class, a net and its twin together, so the two halves get
+# mirrored tracks. The supplies run the whole width of the cell.
+proc interval {net xs} {
+    global supply_nets edge
+    if {$net in $supply_nets} {
+        return [list [expr {-$edge}] $edge]
+    }
+    set xs [lsort -real $xs]
+    return [list [expr {[lindex $xs 0] - 0.6}] [expr {[lindex $xs end] + 0.6}]]
+}
+
+proc fits {used span} {
+    lassign $span low high
+    foreach other $used {
+        lassign $other other_low other_high
+        if {$low < $other_high + 1.0 && $other_low < $high + 1.0} {return 0}
+    }
+    return 1
+}
+
+proc pack {reach} {
+    global net_twin trunk_width
+    set groups {}
+    foreach net [lsort [dict keys $reach]] {
+        if {[dict exists $net_twin $net] && [dict exists $reach [dict get $net_twin $net]]} {
+            set partner [dict get $net_twin $net]
+            if {[lsearch $groups [list $partner $net]] < 0} {
+                lappend groups [list $net $partner]
+            }
+        } else {
+            lappend groups [list $net]
+        }
+    }
+    set groups [lsort -command {apply {{a b} {
+        expr {[class_of [lindex $a 0]] - [class_of [lindex $b 0]]}
+    }}} $groups]
+
+    set slots {}
+    foreach group $groups {
+        set spans [lmap net $group {interval $net [dict get $reach $net]}]
+        if {[llength $group] == 2 && ![fits [lrange $spans 0 0] [lindex $spans 1]]} {
+            set parts [list [lrange $group 0 0] [lrange $group 1 1]]
+        } else {
+            set parts [list $group]
+        }
+        foreach part $parts {
+            set class [class_of [lindex $part 0]]
+            set placed 0
+            for {set k 0} {$k < [llength $slots]} {incr k} {
+                lassign [lindex $slots $k] slot_class nets used
+                if {$slot_class != $class} continue
+                set ok 1
+                foreach net $part {
+                    if {![fits $used [interval $net [dict get $reach $net]]]} {set ok 0}
+                }
+                if {$ok} {
+                    foreach net $part {
+                        lappend nets $net
+                        lappend used [interval $net [dict get $reach $net]]
+                    }
+                    lset slots $k [list $slot_class $nets $used]
+                    set placed 1
+                    break
+                }
+            }
+            if {!$placed} {
+                lappend slots [list $class $part [lmap net $part {interval $net [dict get $reach $net]}]]
+            }
+        }
+    }
+    return $slots
+}
+
+# SHARED RING
+# The bare devices of the input pair share one n-tap ring on the centre lines of their own
+# rings, tapped to vdd on both sides.
+proc shared_ring {left bottom right top} {
+    rect nwell [expr {$left - 0.265}] [expr {$bottom - 0.265}] [expr {$right + 0.265}] [expr {$top + 0.265}]
+    foreach {x1 y1 x2 y2} [list $left $bottom $left $top  $right $bottom $right $top] {
+        rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        rect nsc [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}]
+        rect nsd [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    }
+    foreach {x1 y1 x2 y2} [list $left $bottom $right $bottom  $left $top $right $top] {
+        rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        rect nsc [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}]
+        rect nsd [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    }
+    set pins {}
+    foreach x [list $left $right] {
+        rect metal1 [expr {$x - 0.115}] [expr {$bottom + 0.5}] [expr {$x + 0.115}] [expr {$top - 0.5}]
+        rect mcon [expr {$x - 0.085}] [expr {$bottom + 0.6}] [expr {$x + 0.085}] [expr {$top - 0.6}]
+        set tap_x [expr {$x < 0 ? $x - 0.1 : $x + 0.1}]
+        stack $tap_x [expr {$top - 1.5}] m1 0.4
+        lappend pins [list vdd $tap_x [expr {$top - 1.5}] 0.5]
+    }
+    return $pins
 }
 
 # DRAWING THE ROWS
@@ -446,87 +673,97 @@ load potis_ota_draft
 box 0 0 0 0
 set row_y 0.0
 set tracks [dict create]
-foreach sides $row_sides {
-    set row_top 0.0
-    foreach side $sides {
-        foreach name [lindex $side 0] {
-            lassign [dict get $device $name] type w l nf nets wide
-            set g [geometry $type $w $l $nf $wide]
-            set row_top [expr {max($row_top, [dict get $g yhi] - [dict get $g ylo])}]
+set ring {}
+foreach row $plan {
+    lassign $row places height
+    set pins {}
+    set bare {}
+    dict for {name x} $places {
+        set flip 0
+        foreach one [dict get $twin $name] {
+            set g [geometry $one]
+            set origin_x [expr {$x - [dict get $g xlo]}]
+            set origin_y [expr {$row_y - [dict get $g ylo]}]
+            set pins [concat $pins [draw $one $origin_x $origin_y $flip]]
+            if {[lindex [dict get $device $one] 5] eq "bare"} {
+                lappend bare $origin_x $origin_y [expr {$origin_y + [dict get $g ring_y]}]
+            }
+            set flip 1
         }
     }
 
-    set pins {}
-    foreach side $sides start [list [expr {$axis - $corridor / 2 - [lindex $sides 0 1]}] [expr {$axis + $corridor / 2}]] {
-        set x $start
-        foreach name [lindex $side 0] {
-            lassign [dict get $device $name] type w l nf nets wide
-            set g [geometry $type $w $l $nf $wide]
-            set origin_x [expr {$x - [dict get $g xlo]}]
-            set origin_y [expr {$row_y - [dict get $g ylo]}]
-            set pins [concat $pins [draw $name $origin_x $origin_y]]
-            set x [expr {$origin_x + [dict get $g xhi] + [gap_after $type]}]
+    # The ring closes after the last row of bare devices.
+    if {[llength $bare]} {
+        foreach {x bottom top} $bare {
+            if {![llength $ring]} {
+                set ring [list $x $bottom $top]
+            }
+            lassign $ring ring_x ring_bottom ring_top
+            set ring [list [expr {min($ring_x, $x)}] [expr {min($ring_bottom, $bottom)}] [expr {max($ring_top, $top)}]]
         }
+    } elseif {[llength $ring]} {
+        error "the shared ring must close in a row of bare devices"
+    }
+    set next [lindex $plan [expr {[lsearch -exact $plan $row] + 1}] 0]
+    set closing [expr {[llength $bare] && "bare" ni [lmap {name x} $next {lindex [dict get $device $name] 5}]}]
+    if {$closing} {
+        lassign $ring ring_x ring_bottom ring_top
+        set pins [concat $pins [shared_ring $ring_x $ring_bottom [expr {-$ring_x}] $ring_top]]
+        set ring {}
     }
 
     # CHANNEL
-    set track_y [expr {$row_y + $row_top + 1.2}]
-    set row_nets [track_order [lsort -unique [lmap pin $pins {lindex $pin 0}]]]
     set reach [dict create]
     foreach pin $pins {
         dict lappend reach [lindex $pin 0] [lindex $pin 1]
     }
-    dict for {net x} $spine_x {
+    dict for {net xs} $spine_x {
         if {[dict exists $reach $net]} {
-            dict lappend reach $net $x
+            dict set reach $net [concat [dict get $reach $net] $xs]
         }
     }
-
-    # The two halves of a differential net run over the same span, so their wires match.
-    foreach {first second} $pairs {
-        if {[dict exists $reach $first] && [dict exists $reach $second]} {
-            set span [concat [dict get $reach $first] [dict get $reach $second]]
-            dict set reach $first $span
-            dict set reach $second $span
-        }
+    set slots [pack $reach]
+    set classes [lmap slot $slots {lindex $slot 0}]
+    if {0 in $classes && 3 in $classes && 1 ni $classes} {
+        error "a channel holds outputs and Miller-side nets but no supply"
     }
 
-    set previous ""
-    foreach net $row_nets {
-        set width [width_of $trunk_width $net 0.6]
-        if {$net in $signals && $previous in $signals} {
-            set track_y [expr {$track_y + 1.6}]
-        }
-        set previous $net
+    set track_y [expr {$row_y + $height + 1.2}]
+    foreach slot $slots {
+        lassign $slot class nets used
+        set width [tcl::mathfunc::max {*}[lmap net $nets {width_of $trunk_width $net 0.6}]]
         set centre [expr {$track_y + $width / 2}]
-        set xs {}
-        foreach pin $pins {
-            lassign $pin pin_net pin_x pin_y stub
-            if {$pin_net ne $net} continue
-            rect metal3 [expr {$pin_x - $stub / 2}] $pin_y [expr {$pin_x + $stub / 2}] [expr {$centre + $width / 2}]
-            set cut [expr {max(0.4, min($stub, $width) - 0.1)}]
-            square metal3 $pin_x $centre [expr {$cut + 0.2}]
-            square metal4 $pin_x $centre [expr {$cut + 0.2}]
-            square via3 $pin_x $centre $cut
+        foreach net $nets span $used {
+            foreach pin $pins {
+                lassign $pin pin_net pin_x pin_y stub
+                if {$pin_net ne $net} continue
+                rect metal3 [expr {$pin_x - $stub / 2}] $pin_y [expr {$pin_x + $stub / 2}] [expr {$centre + $width / 2}]
+                set cut [expr {max(0.4, min($stub, $width) - 0.2)}]
+                square metal3 $pin_x $centre [expr {$cut + 0.2}]
+                square metal4 $pin_x $centre [expr {$cut + 0.2}]
+                square via3 $pin_x $centre $cut
+            }
+            lassign $span low high
+            rect metal4 $low [expr {$centre - $width / 2}] $high [expr {$centre + $width / 2}]
+            dict lappend tracks $net [list $centre $low $width]
         }
-        set xs [lsort -real [dict get $reach $net]]
-        rect metal4 [expr {[lindex $xs 0] - 1.5}] [expr {$centre - $width / 2}] [expr {[lindex $xs end] + 0.5}] [expr {$centre + $width / 2}]
-        dict lappend tracks $net [list $centre [lindex $xs 0]]
         set track_y [expr {$track_y + $width + 0.8}]
     }
     set row_y [expr {$track_y + 0.6}]
 }
 
-# SPINES
-dict for {net x} $spine_x {
-    set width [width_of $spine_width $net 0.6]
-    set trunk [width_of $trunk_width $net 0.6]
+# Metal5 over via4, with metal4 pads on the tracks. Magic draws a via4 area as its metal4
+# enclosure, so the area is 1.2 um for one 0.8 um cut.
+dict for {net xs} $spine_x {
+    if {![dict exists $tracks $net]} continue
     set ys [lsort -real [lmap track [dict get $tracks $net] {lindex $track 0}]]
-    rect metal3 [expr {$x - $width / 2}] [expr {[lindex $ys 0] - $trunk / 2}] [expr {$x + $width / 2}] [expr {[lindex $ys end] + $trunk / 2}]
-    foreach y $ys {
-        set cut [expr {min($width, $trunk) - 0.2}]
-        rect metal4 [expr {$x - $width / 2}] [expr {$y - $trunk / 2}] [expr {$x + $width / 2}] [expr {$y + $trunk / 2}]
-        rect via3 [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]
+    if {[llength $ys] < 2} continue
+    foreach x $xs {
+        rect metal5 [expr {$x - 0.8}] [expr {[lindex $ys 0] - 0.8}] [expr {$x + 0.8}] [expr {[lindex $ys end] + 0.8}]
+        foreach y $ys {
+            square metal4 $x $y 1.2
+            square via4 $x $y 1.2
+        }
     }
 }
 
@@ -537,19 +774,15 @@ flatten potis_ota
 load potis_ota
 set index 1
 foreach net $ports {
-    lassign [lindex [dict get $tracks $net] 0] y x
-    set x [expr {$x - 1.0}]
-    set layer metal4
-    if {[dict exists $spine_x $net]} {
-        set x [dict get $spine_x $net]
-        set y [expr {$y + [width_of $trunk_width $net 0.6] / 2 + 0.5}]
-        set layer metal3
-    }
+    lassign [lindex [dict get $tracks $net] 0] y x width
+    set x [expr {$x + 0.4}]
     box [ongrid [expr {$x - 0.2}]]um [ongrid [expr {$y - 0.2}]]um [ongrid [expr {$x + 0.2}]]um [ongrid [expr {$y + 0.2}]]um
-    label $net c $layer
+    label $net c metal4
     port make $index
     incr index
 }
 
+select top cell
+puts "AREA [box values]"
 gds write build/layout/potis_ota.gds
 quit -noprompt
