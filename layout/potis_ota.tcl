@@ -21,12 +21,8 @@ set devices {
     {MB13  nfet_01v8     0.42  0.15 1  {pdb pd vss vss}}
     {MB14  nfet_01v8     0.42  0.15 1  {nb pd vss vss}}
 
-    {M1a   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
-    {M1b   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
-    {M1c   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
-    {M1d   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
-    {M1e   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
-    {M1f   pfet_01v8_lvt 80    1    5  {tail pb vdd vdd}}
+    {M1a   pfet_01v8_lvt 240   1    15 {tail pb vdd vdd}}
+    {M1b   pfet_01v8_lvt 240   1    15 {tail pb vdd vdd}}
     {DP1   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd} bare}
     {DP2   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd} bare}
     {DP3   pfet_01v8_lvt 20    0.35 2  {vdd vdd vdd vdd} bare}
@@ -35,19 +31,16 @@ set devices {
     {M3a   pfet_01v8_lvt 120   0.35 12 {an inn tail vdd} bare}
     {M3b   pfet_01v8_lvt 120   0.35 12 {an inn tail vdd} bare}
     {M2b   pfet_01v8_lvt 120   0.35 12 {ap inp tail vdd} bare}
-    {M9a   nfet_01v8     40    1    5  {ap nl sp vss}}
-    {M9b   nfet_01v8     40    1    5  {ap nl sp vss}}
-    {M9c   nfet_01v8     40    1    5  {ap nl sp vss}}
-    {M8a   nfet_01v8     40    1    5  {an nl sn vss}}
-    {M8b   nfet_01v8     40    1    5  {an nl sn vss}}
-    {M8c   nfet_01v8     40    1    5  {an nl sn vss}}
+    {M9    nfet_01v8     120   1    15 {ap nl sp vss}}
+    {M8    nfet_01v8     120   1    15 {an nl sn vss}}
     {R10   res_high_po   1.41  1.7  1  {sp vss vss}}
     {R9    res_high_po   1.41  1.7  1  {sn vss vss}}
 
     {MB21  nfet_01v8     4     1    1  {nl nl sr1 vss}}
     {RDa   res_high_po   1.41  17   10 {sr1 sra vss}}
-    {RDb   res_high_po   1.41  17   10 {sra srb vss}}
-    {RDc   res_high_po   1.41  17   10 {srb vss vss}}
+    {RDb   res_high_po   1.41  10.2 6  {sra srb vss}}
+    {RDc   res_high_po   1.41  10.2 6  {srb src vss}}
+    {RDd   res_high_po   1.41  13.6 8  {src vss vss}}
     {R11   res_high_po   0.35  400  25 {ncm ncs vss}}
     {C8    cap_mim_m3_1  31    31   1  {ncs vss}}
     {M6    nfet_01v8_lvt 4     0.5  1  {cs ncs vss vss}}
@@ -64,8 +57,8 @@ set devices {
     {M15b  pfet_01v8     72    0.15 16 {outn hn vdd vdd} wide}
     {C1    cap_mim_m3_1  31    31   1  {hp ap}}
     {C2    cap_mim_m3_1  31    31   1  {hn an}}
-    {R1    res_high_po   0.35  200  8  {vbo hp vss}}
-    {R2    res_high_po   0.35  200  8  {vbo hn vss}}
+    {R1    res_high_po   0.35  200  16 {vbo hp vss}}
+    {R2    res_high_po   0.35  200  16 {vbo hn vss}}
 
     {R3    res_high_po   1.41  1.5  1  {ap zp vss}}
     {R4    res_high_po   1.41  1.5  1  {an zn vss}}
@@ -99,33 +92,33 @@ set devices {
 # centre from left to right. The right half is the mirror image of the left, drawn from the
 # twin of each device.
 set twins {
-    M12 M13  M22 M23  M24 M25  M11 M10  R10 R9  M9a M8a  M9b M8b  M9c M8c
-    C1 C2  R1 R2  R3 R4  C3 C4  R5 R6  C5 C6  M14a M15a  M14b M15b  M18 M19
+    M12 M13  M22 M23  M24 M25  M11 M10  R10 R9  M9 M8  M18 M19
+    C1 C2  R1 R2  R3 R4  C3 C4  R5 R6  C5 C6  M14a M15a  M14b M15b
     DP1 DP2  M2a M3a  DP3 DP4  M3b M2b
-    M1a M1b  M1c M1d  M1e M1f  M16a M16b  MB1 MB4  MB23 MB24  M6 M7  M5 M20
+    M1a M1b  M16a M16b  MB1 MB4  MB23 MB24  M6 M7  M5 M20
     MB13 MB14  M21 MB22  MB3 MB11  MB17 M17  MB2 MB18  MB10 MB12  RDb RDc
 }
 set net_twins {ap an zp zn hp hn outp outn sp sn inp inn}
 
 set rows {
-    {{M12 R10 M9a M9b M9c} {MB5 MB9 MB21 RDa}}
-    {{C3 R3 C1 R1} {C8}}
-    {{M14a M14b M22 R5 C5 M18} {R11}}
-    {{RDb M24 M11 M6 M5 DP3 M3b} {}}
-    {{MB13 M21 MB3 MB23 M16a DP1 M2a} {}}
-    {{M1e M1c M1a MB1 MB17 MB2 MB10} {R8 C7 MB16 R7}}
+    {{M12 M22 R10 M9} {MB5 MB9 MB21 RDa}}
+    {{C3 R3 C1} {C8}}
+    {{M14a M14b R5 C5 R1} {R11}}
+    {{RDb M24 M11 M18 M6 M5 DP3 M3b} {}}
+    {{MB23 M16a M1a DP1 M2a} {}}
+    {{MB1 MB17 MB2 MB10 MB13 M21 MB3} {R8 C7 MB16 R7 RDd}}
 }
 
 # Metal5 spines join a net's tracks in different channels. A half's spine sits at the centre
 # of the named device, so it moves with the placement.
-set spine_anchor {ap M9c outp M14a hp M14b zp R3}
+set spine_anchor {ap M9 outp M14a hp M14b zp R3}
 
-set trunk_width {vdd 2.0 vss 2.0 outp 1.0 outn 1.0}
+set trunk_width {vdd 1.2 vss 1.2 outp 1.0 outn 1.0}
 set ports {vdd vss inp inn outp outn vcm ibp pd}
 
 # Channel classes from the bottom of a channel up, so that a full-width supply track always
 # runs between the outputs and the Miller-side nets.
-set output_nets {outp outn cms}
+set output_nets {outp outn}
 set supply_nets {vss vdd}
 set miller_nets {ap an zp zn hp hn sp sn}
 
@@ -514,6 +507,10 @@ foreach row $rows {
     incr index
 }
 
+proc rank_of {net} {
+    return [lindex {0 1 3 2} [class_of $net]]
+}
+
 proc class_of {net} {
     global output_nets supply_nets miller_nets
     if {$net in $output_nets} {return 0}
@@ -532,11 +529,14 @@ dict for {net anchor} $spine_anchor {
     dict set spine_x [dict get $net_twin $net] [list [expr {-$x}]]
 }
 
+# Other spines keep two pitches from a half's spine, so that both halves see the same
+# neighbours.
 proc clear_of_spines {x} {
-    global spine_x spine_pitch
-    foreach xs [dict values $spine_x] {
+    global spine_x spine_pitch net_twin
+    dict for {net xs} $spine_x {
+        set room [expr {[dict exists $net_twin $net] ? 2 * $spine_pitch : $spine_pitch}]
         foreach other $xs {
-            if {abs($x - $other) < $spine_pitch} {return 0}
+            if {abs($x - $other) < $room} {return 0}
         }
     }
     return 1
@@ -603,9 +603,10 @@ proc pack {reach} {
         }
     }
     set groups [lsort -command {apply {{a b} {
-        expr {[class_of [lindex $a 0]] - [class_of [lindex $b 0]]}
+        expr {[rank_of [lindex $a 0]] - [rank_of [lindex $b 0]]}
     }}} $groups]
 
+    # Quiet nets go last and may share any slot but a supply's.
     set slots {}
     foreach group $groups {
         set spans [lmap net $group {interval $net [dict get $reach $net]}]
@@ -619,7 +620,7 @@ proc pack {reach} {
             set placed 0
             for {set k 0} {$k < [llength $slots]} {incr k} {
                 lassign [lindex $slots $k] slot_class nets used
-                if {$slot_class != $class} continue
+                if {$slot_class != $class && ($class != 2 || $slot_class == 1)} continue
                 set ok 1
                 foreach net $part {
                     if {![fits $used [interval $net [dict get $reach $net]]]} {set ok 0}
@@ -639,6 +640,7 @@ proc pack {reach} {
             }
         }
     }
+    set slots [lsort -integer -index 0 $slots]
     return $slots
 }
 
@@ -729,6 +731,7 @@ foreach row $plan {
     }
 
     set track_y [expr {$row_y + $height + 1.2}]
+    puts "CHANNEL at [format %.1f $row_y] row [format %.1f $height]: [join [lmap slot $slots {lindex $slot 1}] { / }]"
     foreach slot $slots {
         lassign $slot class nets used
         set width [tcl::mathfunc::max {*}[lmap net $nets {width_of $trunk_width $net 0.6}]]
@@ -747,9 +750,9 @@ foreach row $plan {
             rect metal4 $low [expr {$centre - $width / 2}] $high [expr {$centre + $width / 2}]
             dict lappend tracks $net [list $centre $low $width]
         }
-        set track_y [expr {$track_y + $width + 0.8}]
+        set track_y [expr {$track_y + $width + 0.6}]
     }
-    set row_y [expr {$track_y + 0.6}]
+    set row_y [expr {$track_y + 0.8}]
 }
 
 # Metal5 over via4, with metal4 pads on the tracks. Magic draws a via4 area as its metal4
