@@ -731,7 +731,6 @@ foreach row $plan {
     }
 
     set track_y [expr {$row_y + $height + 1.2}]
-    puts "CHANNEL at [format %.1f $row_y] row [format %.1f $height]: [join [lmap slot $slots {lindex $slot 1}] { / }]"
     foreach slot $slots {
         lassign $slot class nets used
         set width [tcl::mathfunc::max {*}[lmap net $nets {width_of $trunk_width $net 0.6}]]
@@ -786,6 +785,5 @@ foreach net $ports {
 }
 
 select top cell
-puts "AREA [box values]"
 gds write build/layout/potis_ota.gds
 quit -noprompt
