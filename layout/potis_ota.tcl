@@ -291,10 +291,15 @@ proc draw_mos {name type w l nf nets flag x y} {
     set g [mos_geometry $type $w $l $nf [expr {$flag eq "wide"}]]
     dict with g {}
     lassign $nets drain gate source body
+    # Only the source strips keep the generator's metal1 from end to end. A drain strip is
+    # li alone up to its own vias, so it does not face its neighbours on metal1, and the li's
+    # resistance lands in series with a drain, where it does no harm. The generator names the
+    # first strip its drain, so viadrn covers the strips that are sources here.
+    set options [list w [ongrid $finger] l $l nf $nf full_metal 0 viasrc 0 viadrn 100]
     if {$flag eq "bare"} {
-        generate [expr {$x + 0.245}] [expr {$y + $margin - 0.5}] $type $name w [ongrid $finger] l $l nf $nf guard 0 full_metal 1
+        generate [expr {$x + 0.245}] [expr {$y + $margin - 0.5}] $type $name {*}$options guard 0
     } else {
-        generate $x $y $type $name w [ongrid $finger] l $l nf $nf guard 1 full_metal 1
+        generate $x $y $type $name {*}$options guard 1
     }
 
     # gate rows and their riser
@@ -323,6 +328,9 @@ proc draw_mos {name type w l nf nets flag x y} {
             rect metal2 [expr {$strip - 0.13}] [expr {$source_bar + $bar / 2}] [expr {$strip + 0.13}] [expr {$top + 0.05}]
         }
         rect metal1 [expr {$strip - 0.13}] [expr {$bottom - 0.05}] [expr {$strip + 0.13}] [expr {$top + 0.05}]
+        if {$k % 2} {
+            rect mcon [expr {$strip - 0.085}] [expr {$bottom + 0.02}] [expr {$strip + 0.085}] [expr {$top - 0.02}]
+        }
         rect via1 [expr {$strip - 0.13}] $bottom [expr {$strip + 0.13}] $top
     }
     set cut [expr {$bar - 0.2}]
@@ -507,8 +515,11 @@ foreach row $rows {
     incr index
 }
 
+# The pair's gate and tail lines take the quiet slots nearest the supplies, away from the
+# Miller-side slots at the top.
 proc rank_of {net} {
-    return [lindex {0 1 3 2} [class_of $net]]
+    if {$net in {inp inn tail}} {return 2}
+    return [lindex {0 1 4 3} [class_of $net]]
 }
 
 proc class_of {net} {
