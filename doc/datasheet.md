@@ -215,9 +215,10 @@ layout/potis_ota.tcl writes.
 ## Layout
 
 Only the OTA with its CMFB is drawn, by layout/potis_ota.tcl from the kit's device generators,
-in one cell potis_ota of 87130 um2. The input pair is common-centroid with dummies, the load
-and tail mirrors are interdigitated, and the Miller capacitors, nulling resistors and pair
-halves are mirrored about one axis. Its extraction (capacitance only) is what every filter
+in one cell potis_ota of 34053 um2. The two halves are mirror images about one axis, each with
+its own load, tail half, Miller capacitor, nulling resistor, coupling capacitor and output
+devices, and the input pair is a 2x2 common centroid with dummies inside one ring. The OTA
+layout note gives its floorplan and extracted capacitance. Its extraction (capacitance only) is what every filter
 bench simulates. signoff/ota.toml checks its DRC and LVS and its differential loop in the
 filter's Zx network at every corner. Every other block is simulated from its schematic with
 estimated wire loads.
