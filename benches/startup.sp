@@ -25,7 +25,7 @@ xlrep drep drep vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.
 
 .control
 set num_threads=1
-save vdd vmbuf#branch vmbufq#branch vmota#branch vmotaq#branch vmrep#branch
+save vdd xdut.xs vmbuf#branch vmbufq#branch vmota#branch vmotaq#branch vmrep#branch
 run
 wrdata startup.txt v(vdd) i(vmbuf) i(vmbufq) i(vmota) i(vmotaq) i(vmrep)
 
@@ -52,7 +52,15 @@ foreach out vmbuf vmbufq vmota vmotaq vmrep
   end
 end
 
+* SECOND REFERENCE
+* Its current reaches no output at tt, so its node xs is watched instead. A reference left
+* at zero current never crosses 0.2 V, and the failed measure voids the run.
+meas tran tref when v(xdut.xs)=0.2 rise=1
+meas tran vxs avg v(xdut.xs) from=$&tlate to=$&tend
+let xref_on_us = 1e6 * tref
+let xref_vs_v = vxs
+
 let settle_us = 1e6 * worst
-print settle_us
+print settle_us xref_on_us xref_vs_v
 .endc
 .end

@@ -304,4 +304,169 @@ N 760 1490 760 1530 {lab=vcmo}
 N 760 1590 760 1850 {lab=vss}
 C {devices/capa.sym} 900 1520 0 0 {name=Cw10 m=1 value=20f footprint=1206 device="wire load"}
 N 900 1550 900 1850 {lab=vss}
-T {Cw1 to Cw11 are estimated wire loads.} -100 1900 0 0 0.2 0.2 {}
+T {Cw1 to Cw18 are estimated wire loads.} -100 1900 0 0 0.2 0.2 {}
+T {SECOND REFERENCE} 1700 -840 0 0 0.35 0.35 {}
+T {Mvr's VGS across Rx1 and Rx2 sets a threshold-referenced current. Against the
+constant-gm current it is 3% low at tt and rises 60% at ss_cold, where the
+core's current falls with the mobility and the resistors.} 1700 -790 0 0 0.16 0.16 {}
+T {REFERENCE START-UP} 2240 -840 0 0 0.35 0.35 {}
+T {Mpull_x holds sux high until Msense_x, a copy
+of Mvr, conducts. Until then Minj_x feeds xd.} 2240 -790 0 0 0.16 0.16 {}
+T {RECTIFIER} 2560 -840 0 0 0.35 0.35 {}
+T {Mcmp sinks one core unit from exc, so Mexc carries only the excess of
+two reference copies over it. ib_ota and ib_ota_q are therefore twice the
+larger of the two currents, and the reference's noise stays out at tt.} 2560 -790 0 0 0.16 0.16 {}
+N 1400 -700 1780 -700 {lab=vdd}
+N 1780 -700 2000 -700 {lab=vdd}
+N 2000 -700 2140 -700 {lab=vdd}
+N 2140 -700 2320 -700 {lab=vdd}
+N 2320 -700 2600 -700 {lab=vdd}
+N 2600 -700 2900 -700 {lab=vdd}
+N 1480 0 1780 0 {lab=vss}
+N 1780 0 2000 0 {lab=vss}
+N 2000 0 2320 0 {lab=vss}
+N 2320 0 2600 0 {lab=vss}
+N 2600 0 2900 0 {lab=vss}
+N 2900 0 3100 0 {lab=vss}
+N 3100 0 3400 0 {lab=vss}
+N 3400 0 3600 0 {lab=vss}
+N 3600 0 3900 0 {lab=vss}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1800 -560 0 1 {name=Mpd L=4 W=16 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L 4, so the copies hold
+their ratio over drain voltage} 1560 -620 0 0 0.16 0.16 {}
+N 1780 -700 1780 -590 {lab=vdd}
+N 1780 -530 1780 -460 {lab=xp}
+N 1820 -560 1820 -460 {lab=xp}
+N 1780 -460 1820 -460 {lab=xp}
+N 1820 -560 1900 -560 {lab=xp}
+N 1900 -560 1960 -560 {lab=xp}
+C {devices/capa.sym} 1900 -530 0 0 {name=Cw14 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1900 -500 0 0 {name=l31 sig_type=std_logic lab=vss}
+N 1780 -460 1780 -330 {lab=xp}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1800 -300 0 1 {name=Mfol L=1 W=4 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt follower, leaves Mpd
+0.15 V at ss_cold} 1590 -330 0 0 0.16 0.16 {}
+N 1780 -270 1780 -200 {lab=xs}
+C {devices/lab_wire.sym} 1830 -200 0 0 {name=l32 sig_type=std_logic lab=xs}
+N 1820 -300 1900 -300 {lab=xd}
+N 1900 -300 1900 -400 {lab=xd}
+N 1900 -400 2000 -400 {lab=xd}
+N 1780 -200 1780 -170 {lab=xs}
+C {sky130_fd_pr/res_high_po.sym} 1780 -140 0 0 {name=Rx1 W=0.35 L=56 model=res_high_po spiceprefix=X mult=1}
+N 1780 -110 1780 -90 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 -60 0 0 {name=Rx2 W=0.35 L=56 model=res_high_po spiceprefix=X mult=1}
+N 1780 -30 1780 0 {lab=vss}
+C {devices/lab_pin.sym} 1760 -140 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1760 -60 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {divider width, 7% over tt at
+ss_cold against 11% for the
+1.41 unit. L 56 puts the
+reference 3% under the core} 1540 -160 0 0 0.16 0.16 {}
+N 1780 -200 1880 -200 {lab=xs}
+N 1880 -200 1960 -200 {lab=xs}
+C {devices/capa.sym} 1880 -170 0 0 {name=Cw13 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1880 -140 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1980 -200 0 0 {name=Mvr L=2 W=64 nf=4 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak inversion at 5 uA,
+so its VGS is mostly
+threshold} 2015 -160 0 0 0.16 0.16 {}
+N 2000 -170 2000 0 {lab=vss}
+N 2000 -230 2000 -400 {lab=xd}
+N 2000 -400 2000 -530 {lab=xd}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1980 -560 0 0 {name=Mpx L=4 W=16 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2000 -700 2000 -590 {lab=vdd}
+N 2000 -400 2060 -400 {lab=xd}
+N 2060 -400 2140 -400 {lab=xd}
+C {devices/capa.sym} 2060 -370 0 0 {name=Cw12 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2060 -340 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 2160 -460 0 1 {name=Minj_x L=1 W=1 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {feeds xd while
+sux is high} 2020 -520 0 0 0.16 0.16 {}
+N 2140 -700 2140 -490 {lab=vdd}
+N 2140 -430 2140 -400 {lab=xd}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 -560 0 0 {name=Mpull_x L=20 W=0.42 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as Mpull,
+under 1 uA} 2335 -600 0 0 0.16 0.16 {}
+N 2320 -700 2320 -590 {lab=vdd}
+C {devices/lab_pin.sym} 2280 -560 0 0 {name=l37 sig_type=std_logic lab=vss}
+N 2320 -530 2320 -460 {lab=sux}
+N 2180 -460 2240 -460 {lab=sux}
+N 2240 -460 2320 -460 {lab=sux}
+C {devices/lab_wire.sym} 2280 -460 0 0 {name=l38 sig_type=std_logic lab=sux}
+C {devices/capa.sym} 2240 -430 0 0 {name=Cw16 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2240 -400 0 0 {name=l39 sig_type=std_logic lab=vss}
+N 2320 -460 2320 -230 {lab=sux}
+C {sky130_fd_pr/nfet3_01v8.sym} 2300 -200 0 0 {name=Msense_x L=2 W=32 nf=2 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half of Mvr, 2.5 uA
+once it runs} 2335 -160 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 2280 -200 0 0 {name=l40 sig_type=std_logic lab=xs}
+N 2320 -170 2320 0 {lab=vss}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2620 -560 0 1 {name=Mpo_a L=4 W=16 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2880 -560 0 0 {name=Mpo_b L=4 W=16 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {two Mpd copies, twice the
+reference into exc} 2935 -600 0 0 0.16 0.16 {}
+N 2600 -700 2600 -590 {lab=vdd}
+N 2900 -700 2900 -590 {lab=vdd}
+N 2640 -560 2750 -560 {lab=xp}
+N 2750 -560 2860 -560 {lab=xp}
+N 2750 -560 2750 -620 {lab=xp}
+C {devices/lab_pin.sym} 2750 -620 0 0 {name=l41 sig_type=std_logic lab=xp}
+N 2600 -530 2600 -460 {lab=exc}
+N 2900 -530 2900 -460 {lab=exc}
+N 2600 -460 2750 -460 {lab=exc}
+N 2750 -460 2900 -460 {lab=exc}
+C {devices/capa.sym} 2750 -430 0 0 {name=Cw15 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2750 -400 0 0 {name=l42 sig_type=std_logic lab=vss}
+N 2600 -460 2600 -230 {lab=exc}
+C {sky130_fd_pr/nfet3_01v8.sym} 2620 -200 0 1 {name=Mcmp L=2 W=8 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one M3 unit,
+sinks the core
+current} 2460 -160 0 0 0.16 0.16 {}
+N 2640 -200 2700 -200 {lab=ng}
+C {devices/lab_pin.sym} 2700 -200 0 1 {name=l43 sig_type=std_logic lab=ng}
+N 2600 -170 2600 0 {lab=vss}
+N 2900 -460 2900 -300 {lab=exc}
+N 2900 -300 2900 -230 {lab=exc}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 -200 0 0 {name=Mexc L=2 W=8 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M3 unit, diode
+for the excess} 2935 -160 0 0 0.16 0.16 {}
+N 2860 -200 2860 -300 {lab=exc}
+N 2860 -300 2900 -300 {lab=exc}
+N 2900 -170 2900 0 {lab=vss}
+N 2900 -300 3250 -300 {lab=exc}
+C {devices/lab_wire.sym} 3000 -300 0 0 {name=l44 sig_type=std_logic lab=exc}
+C {sky130_fd_pr/nfet3_01v8.sym} 3120 -200 0 1 {name=Mn_ib_ota_2 L=2 W=8 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3380 -200 0 0 {name=Mn_ib_ota_3 L=2 W=8 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3140 -200 3250 -200 {lab=exc}
+N 3250 -200 3360 -200 {lab=exc}
+N 3100 -170 3100 0 {lab=vss}
+N 3400 -170 3400 0 {lab=vss}
+N 3100 -230 3100 -260 {lab=ib_ota}
+N 3400 -230 3400 -260 {lab=ib_ota}
+N 3100 -260 3400 -260 {lab=ib_ota}
+N 3400 -260 3460 -260 {lab=ib_ota}
+N 3460 -260 3500 -260 {lab=ib_ota}
+C {devices/lab_pin.sym} 3500 -260 0 1 {name=l45 sig_type=std_logic lab=ib_ota}
+C {devices/capa.sym} 3460 -230 0 0 {name=Cw17 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3460 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 3620 -200 0 1 {name=Mn_ib_ota_q_2 L=2 W=8 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3880 -200 0 0 {name=Mn_ib_ota_q_3 L=2 W=8 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3640 -200 3750 -200 {lab=exc}
+N 3750 -200 3860 -200 {lab=exc}
+N 3600 -170 3600 0 {lab=vss}
+N 3900 -170 3900 0 {lab=vss}
+N 3600 -230 3600 -260 {lab=ib_ota_q}
+N 3900 -230 3900 -260 {lab=ib_ota_q}
+N 3600 -260 3900 -260 {lab=ib_ota_q}
+N 3900 -260 3960 -260 {lab=ib_ota_q}
+N 3960 -260 4000 -260 {lab=ib_ota_q}
+C {devices/lab_pin.sym} 4000 -260 0 1 {name=l47 sig_type=std_logic lab=ib_ota_q}
+C {devices/capa.sym} 3960 -230 0 0 {name=Cw18 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3960 -200 0 0 {name=l48 sig_type=std_logic lab=vss}
+N 3250 -300 3250 -200 {lab=exc}
+N 3250 -300 3750 -300 {lab=exc}
+N 3750 -300 3750 -200 {lab=exc}
+T {two M3 units on the excess, as the two
+from ng, for each OTA} 3100 -120 0 0 0.16 0.16 {}
+C {devices/lab_wire.sym} 1860 -560 0 0 {name=l90 sig_type=std_logic lab=xp}
+C {devices/lab_wire.sym} 1950 -400 0 0 {name=l91 sig_type=std_logic lab=xd}
