@@ -333,7 +333,7 @@ N 3400 0 3600 0 {lab=vss}
 N 3600 0 3900 0 {lab=vss}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1800 -560 0 1 {name=Mpd L=4 W=16 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {L 4, so the copies hold
-their ratio over drain voltage} 1560 -620 0 0 0.16 0.16 {}
+their ratio over drain voltage} 1610 -665 0 0 0.16 0.16 {}
 N 1780 -700 1780 -590 {lab=vdd}
 N 1780 -530 1780 -460 {lab=xp}
 N 1820 -560 1820 -460 {lab=xp}
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 1760 -60 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {divider width, 7% over tt at
 ss_cold against 11% for the
 1.41 unit. L 56 puts the
-reference 3% under the core} 1540 -160 0 0 0.16 0.16 {}
+reference 3% under the core} 1800 -110 0 0 0.16 0.16 {}
 N 1780 -200 1880 -200 {lab=xs}
 N 1880 -200 1960 -200 {lab=xs}
 C {devices/capa.sym} 1880 -170 0 0 {name=Cw13 m=1 value=5f footprint=1206 device="wire load"}
