@@ -109,7 +109,7 @@ specification's ranges, and doc/noise.md the noise by block.
 | potis_cgbuf | xschem/potis_cgbuf.sch | gm-boosted common-gate buffer, 5 pF Cin with a damping resistor, output CMFB |
 | potis_ota | xschem/potis_ota.sch, layout/potis_ota.tcl | fully differential two-stage Miller OTA with class-AB output, degenerated first-stage loads and a CMFB with a slow path that holds the whole load current |
 | potis_ota_rep | xschem/potis_ota_rep.sch | the replica's copy of the OTA, with a 5 pF Miller capacitor for near unity feedback |
-| potis_bias | xschem/potis_bias.sch | constant-gm core of pfet_01v8_lvt, ratio 4, Rs of 34 filter resistor units, start-up leg, mirrors and CM reference dividers; the OTAs take twice the larger of the core current and a threshold-referenced VGS/R current with its own start-up |
+| potis_bias | xschem/potis_bias.sch | constant-gm core of pfet_01v8_lvt, ratio 4, Rs of 34 filter resistor units, start-up leg, mirrors and CM reference dividers. The OTAs take twice the larger of the core current and a threshold-referenced VGS/R current with its own start-up |
 | potis_comp | xschem/potis_comp.sch | StrongARM comparator with PMOS input pair and NAND SR latch |
 | potis_capbank_c1, _c2, _cf, _rep | xschem/potis_capbank_*.sch | fixed MIM part plus five binary MIM units, each with an nfet_01v8_lvt switch on the low-swing side, gate fed through 50 kohm |
 | potis_zx, potis_channel, potis_replica, potis | spice/*.spice | hand-written levels above the leaf cells |
