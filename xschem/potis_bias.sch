@@ -307,8 +307,9 @@ N 900 1550 900 1850 {lab=vss}
 T {Cw1 to Cw18 are estimated wire loads.} -100 1900 0 0 0.2 0.2 {}
 T {SECOND REFERENCE} 1700 -840 0 0 0.35 0.35 {}
 T {Mvr's VGS across Rx1 and Rx2 sets a threshold-referenced current. Against the
-constant-gm current it is 3% low at tt and rises 60% at ss_cold, where the
-core's current falls with the mobility and the resistors.} 1700 -790 0 0 0.16 0.16 {}
+constant-gm current it is 22% low at tt and 29% high at ss_cold, where the
+core's current falls with the mobility and the resistors. More than that at
+ss_cold costs the OTA's differential margin.} 1700 -790 0 0 0.16 0.16 {}
 T {REFERENCE START-UP} 2240 -840 0 0 0.35 0.35 {}
 T {Mpull_x holds sux high until Msense_x, a copy
 of Mvr, conducts. Until then Minj_x feeds xd.} 2240 -790 0 0 0.16 0.16 {}
@@ -352,16 +353,16 @@ N 1820 -300 1900 -300 {lab=xd}
 N 1900 -300 1900 -400 {lab=xd}
 N 1900 -400 2000 -400 {lab=xd}
 N 1780 -200 1780 -170 {lab=xs}
-C {sky130_fd_pr/res_high_po.sym} 1780 -140 0 0 {name=Rx1 W=0.35 L=56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1780 -140 0 0 {name=Rx1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 N 1780 -110 1780 -90 {}
-C {sky130_fd_pr/res_high_po.sym} 1780 -60 0 0 {name=Rx2 W=0.35 L=56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1780 -60 0 0 {name=Rx2 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 N 1780 -30 1780 0 {lab=vss}
 C {devices/lab_pin.sym} 1760 -140 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1760 -60 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {divider width, 7% over tt at
 ss_cold against 11% for the
-1.41 unit. L 56 puts the
-reference 3% under the core} 1800 -110 0 0 0.16 0.16 {}
+1.41 unit. L 70 puts the
+reference 22% under the core} 1800 -110 0 0 0.16 0.16 {}
 N 1780 -200 1880 -200 {lab=xs}
 N 1880 -200 1960 -200 {lab=xs}
 C {devices/capa.sym} 1880 -170 0 0 {name=Cw13 m=1 value=5f footprint=1206 device="wire load"}
