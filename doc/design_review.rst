@@ -355,7 +355,10 @@ stands in ``signoff/pending`` with its reason.
        schematic (28.27 against 29.78 dB), because its Miller-side nets share one corridor
        with the outputs and carry about 190 fF to ground.
      - Blocks rej50
-     - Open. A compact redraw with shielded, per-half tracks is not yet on the design.
+     - Partly fixed. The OTA is redrawn compact (34,053 um2) with per-half tracks, metal5
+       spines and a supply track between the outputs and the Miller-side nets. It reads 28.70
+       dB, still 1.08 dB under the schematic, because much of the coupling left belongs to the
+       devices (doc/ota_layout.md).
      - ``ota_ac`` in ``sweeps/ota_blocks.toml`` at ss_hot, extracted and ``--schematic``;
        rej50 in the filter bench.
    * - G2
@@ -399,3 +402,75 @@ stands in ``signoff/pending`` with its reason.
      - Honesty of the list
      - Fixed in ``signoff/pending`` and the notes.
      - Reading the pending list against ``spice/potis.spice``.
+
+Review of the stop-band row and the OTA's output impedance
+-----------------------------------------------------------
+
+The build of commit b075454 was read with what-if AC runs at ss_hot and tt that replace one
+element at a time in a scratch copy, and with the model swept over the OTA's fitted figures and
+a1. The table gives each finding with what the design does about it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - test or run
+   * - H1
+     - Rejection at 50 MHz is Ri over the OTA's closed-loop output impedance in Zx, not a
+       matter of the X node. An ideal unity buffer behind the OTA gives 44.6 dB at ss_hot where
+       the OTA gives 37.7 dB.
+     - Blocks rej50
+     - The filter bench prints the impedance (``ota_zout50_ohm``, 13.0 ohm at ss_hot with the
+       extracted OTA). Met at four corners with the compact layout and the slow-corner bias;
+       ss_hot stays at 36.33 dB and pending.
+     - ``filter`` at five corners; rej50 row.
+   * - H2
+     - The stop band's peak is the OTA's inductive output impedance reached through Cf, times
+       the buffer's current gain into X, which peaks at 1.64 near 500 MHz at tt.
+     - Far blockers
+     - Both are printed (``ota_zout_peak_ohm``, ``buffer_gain_peak``). The fix is not built and
+       rej_stop stands pending.
+     - ``filter`` at five corners; rej_stop row.
+   * - H3
+     - The rej_stop reason and the failure notes called the peak a resonance of the X node.
+     - Honesty of the list
+     - Both rewritten from H2.
+     - Reading ``signoff/pending`` and ``doc/failures.md`` against the filter bench's figures.
+   * - H4
+     - The failure notes called the layout the first cause of the rejection miss.
+     - Honesty of the notes
+     - Restated with H1 first and the layout second.
+     - ``doc/failures.md`` against ``ota_ac`` and ``ota_zout50_ohm``.
+   * - H5
+     - The OTA's floors named the wrong figures. DC gain above 40 dB does not move rejection,
+       which follows the loaded GBW and second pole.
+     - Plan
+     - The OTA is judged by the model bench's rejection and the loops bench's margin at ss_hot
+       (doc/levers.md).
+     - ``model`` and ``loops`` at ss_hot.
+   * - H6
+     - a1 trades noise against rejection (0.9 dB of rejection for about 2.2 nA at ff_hot).
+     - Plan
+     - Not taken. Rejection has no margin at ss_hot, so a1 stays at 0.62.
+     - Noise and rej50 rows.
+   * - H7
+     - The levers on the output impedance within 12 mW sum to 38.4 to 38.6 dB at ss_hot only
+       with the 1.5 dB of a compact layout.
+     - rej50 at the edge
+     - Priced again with our own runs (doc/levers.md). Every lever that adds no current trades
+       margin at about 0.085 dB a degree, and the margin at ss_hot is 45.1 degrees. The
+       layout gave 0.43 dB of the 1.5. Nine attempts are recorded in ``doc/failures.md``.
+     - The lever table's runs; rej50 at five corners.
+   * - H8
+     - The constant-gm bias starves the OTA at the slow corners (1.92 mA a channel at ss_hot,
+       1.39 at ss_cold, against 2.34 at tt).
+     - rej50 at the slow corners
+     - The OTAs take the larger of the core current and a VGS/R reference, which lifts ss_cold
+       1.29 times (38.92 dB there). No such reference rises at ss_hot, where the current is
+       unchanged.
+     - ``power_split`` in ``sweeps/blocks.toml`` and ``bias`` at five corners; rej50 at ss_hot
+       and ss_cold.

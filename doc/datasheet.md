@@ -235,14 +235,16 @@ about 0.5 pF a side should be compensated in Rrep or budgeted against the 6% win
 
 These stand in the project's list of open items, each with its reason:
 
-- Rejection at 50 MHz misses 38 dB at the slow corners (ss_hot and ss_cold), also with the
-  bank one code high there, and at the crossing ff, 85 C, 1.62 V. The drawn OTA loses 1.5 dB
-  of gain at 50 MHz to its wiring at ss_hot, and the OTA sits below the plan's floors there.
+- Rejection at 50 MHz misses 38 dB at ss_hot (36.33 dB), also with the bank one code high.
+  Rejection is Ri over the OTA's closed-loop output impedance in Zx, and at ss_hot the OTA's
+  differential margin leaves nothing to trade for it (doc/levers.md). At the other four
+  corners it holds 38.5 dB or more.
 - Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
-- Above about 100 MHz the transimpedance rises again, to 19.6 to 23.2 dB below in band over
-  the five corners (clean-clone CI run of commit 13a58af), because the OTA runs out of gain
-  and Zx no longer shorts X. Blockers there are rejected far less
-  than at 50 MHz, and a chip should filter them before the mixer or after the outputs.
+- Above about 100 MHz the transimpedance rises again, to 20.0 to 27.1 dB below in band over
+  the five corners, because X sees the OTA's inductive output impedance through Cf and the
+  buffer's current gain peaks near 0.3 to 0.7 GHz against the mixer's capacitance. Blockers
+  there are rejected far less than at 50 MHz, and a chip should filter them before the mixer
+  or after the outputs.
 - The comparator's aperture moves the found code by one near a code boundary, and with the
   reference at 0.60 V and 0.4 V span (doc/records.md). One code keeps the corner in its window.
 - Under mismatch the noise spreads from 26.6 to 34.0 nA over the 20 samples at tt, and an

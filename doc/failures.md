@@ -216,6 +216,41 @@ the OTA gave 37.7 dB. The schematic misses alone. The drawn
 OTA's wiring costs about 1.5 dB more (ota_ac at ss_hot, 28.27 dB extracted against 29.78 dB on
 the schematic, commit 263a678), so the layout is the second cause.
 
+## Rejection at ss_hot, attempts 7 to 9
+
+Three more attempts, with rejection from the model bench's transistor sweep or the filter bench
+and the differential margin from the loops bench (doc/levers.md has every lever priced).
+
+| attempt | change | rej50 at ss_hot | cost |
+|---|---|---|---|
+| 7 | 100 fF from each input to the opposite PMOS output gate, Miller capacitor 4 x 4 um (OTA schematic) | 38.94 dB | margin 34.9 degrees at ss_hot, 37.9 at ff_hot |
+| 8 | the OTA redrawn compact, 34,053 um2 with per-half tracks and metal5 spines | 36.14 dB extracted, from 35.86 | margin at ss_hot 45.20 degrees, from 45.28 |
+| 9 | the OTAs' bias taken as the larger of the constant-gm current and a VGS/R reference | 36.33 dB extracted (38.92 at ss_cold, from 36.66) | none at tt; the reference does not rise at ss_hot |
+
+Attempt 7 moves rejection only by spending margin, like every lever that adds no current. The
+compact layout recovered 0.43 dB of the 1.51 dB that the first drawing lost at 50 MHz, because
+much of what is left belongs to the devices (C3 alone gives 8.3 fF from zp to outp) and the
+same couplings hold up the margin. Its first version read 44.88 degrees at ss_hot and failed the
+ota_dm_pm row. Drain strips on li alone, with the pair's gate and tail lines moved away from the
+gain nodes, took ap to tail from 35 to 23 fF and gave 45.20 degrees. In attempt 9 the reference
+first lifted the current at ss_cold 1.62 times, and the margin there fell to 41.96 degrees
+extracted. It is now set 22% under the core at tt and lifts ss_cold 1.29 times, at 45.30 degrees.
+The row stays unmet at ss_hot with 36.33 dB, and closing it needs about 30% more OTA current
+there, which no VGS/R reference on the kit's resistors gives.
+
+## Second bias reference locked with its injector on
+
+The first start-up of the VGS/R reference pulled its mirror gate down. It locked with the
+injector held on and drew 69 uA at tt. The injector now feeds the reference's drain node, as
+the core's does, and turns off once a half-size copy of the reference device conducts. With
+W 8 L 2 mirrors the loop also rang, and its copy read 2% high at tt. L 4 mirrors fixed both.
+
+## Layout nets open through via4
+
+In the compact OTA most nets were open in LVS. Magic takes a via4 area as its metal4 enclosure,
+so a 0.8 um square made no cut. Every via4 is now drawn as a 1.2 um square, which gives one
+0.8 um cut.
+
 ## Noise at ff_hot
 
 Three attempts on the noise row are recorded, each run through the filter bench.

@@ -139,8 +139,5 @@ the gain node. We kept the bottom plates on ap and an, and the schematic is unch
 
 ## Room for changes
 
-The placement follows the table, so the planned changes need no new floorplan. C3 and C4 at
-8 x 8 um and output devices 16% wider only move the devices of their rows, and wider output
-devices can widen the cell by as much as they grow. More current changes only track widths,
-which are set in one table of the script (vdd and vss are now 1.2 um on metal4, with a metal5
-spine at each edge of the cell). None of these changes has been drawn or checked yet.
+The placement follows the table, so a change of size needs no new floorplan. The lever runs
+(doc/levers.md) left every size of the OTA as it was, so none was drawn.
