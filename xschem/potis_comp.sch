@@ -57,9 +57,9 @@ C {devices/capa.sym} 0 -610 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wi
 C {devices/lab_pin.sym} 0 -580 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/ipin.sym} -620 -580 0 0 {name=p4 lab=inp}
 N -620 -580 -200 -580 {lab=inp}
-C {sky130_fd_pr/pfet3_01v8.sym} -180 -580 0 0 {name=Min1 L=0.5 W=8 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W L of 4 um2 for an
-offset sigma near 2.5 mV} -420 -625 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet3_01v8.sym} -180 -580 0 0 {name=Min1 L=1 W=16 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W L of 16 um2 for an
+offset sigma near 1.3 mV} -420 -625 0 0 0.16 0.16 {}
 N -160 -550 -160 -530 {lab=dia}
 N -160 -530 -160 -470 {lab=dia}
 N -160 -530 -300 -530 {lab=dia}
@@ -99,7 +99,7 @@ N -100 -310 160 -310 {lab=outb}
 N -160 -350 100 -350 {lab=outa}
 C {devices/ipin.sym} 620 -580 0 1 {name=p5 lab=inn}
 N 620 -580 200 -580 {lab=inn}
-C {sky130_fd_pr/pfet3_01v8.sym} 180 -580 0 1 {name=Min2 L=0.5 W=8 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 180 -580 0 1 {name=Min2 L=1 W=16 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 160 -550 160 -530 {lab=dib}
 N 160 -530 160 -470 {lab=dib}
 N 160 -530 300 -530 {lab=dib}

@@ -245,6 +245,18 @@ injector held on and drew 69 uA at tt. The injector now feeds the reference's dr
 the core's does, and turns off once a half-size copy of the reference device conducts. With
 W 8 L 2 mirrors the loop also rang, and its copy read 2% high at tt. L 4 mirrors fixed both.
 
+## Calibration two codes low in one mismatch sample
+
+With the compact OTA and the new bias the mismatch draw changed, and sample 17 at tt found code
+12 where code 14 gives the corner nearest 10 MHz, so f3db read 10.72 MHz against the 10.6 MHz
+limit (clean-clone CI run of commit 7542e7b, 9.56 to 10.72 MHz over the 20 samples). The
+comparator's input pair, W 8 L 0.5, had an offset sigma near 2.5 mV, about 0.6% of the corner
+against a 1 mV/ns ramp. It is now W 16 L 1, and the same sample finds code 13 for 10.45 MHz
+(filter bench, samples 1 to 17 at tt). The larger pair slows the decision at ss_cold from 13.8
+to 29.6 ns (comparator block bench), inside the 50 ns half period. The sample's own spread
+between the replica and the filter is still about a code, which the calibration's open items
+carry.
+
 ## Layout nets open through via4
 
 In the compact OTA most nets were open in LVS. Magic takes a via4 area as its metal4 enclosure,
