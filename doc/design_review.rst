@@ -365,7 +365,8 @@ stands in ``signoff/pending`` with its reason.
      - The response rises again above 100 MHz, to 19.6 to 23.2 dB below in band over the
        five corners. A shunt capacitor at X made it worse (``doc/failures.md``).
      - Far blockers
-     - Open. Damping of the resonance or a passive pole is not built.
+     - Open. The cause is the OTA's output impedance and the buffer's current gain (H2), not a
+       resonance of X. No fix is built.
      - ``rej_stop`` row on the filter bench's rej_stop_db.
    * - G3
      - The calibrated corner's error terms add past 6% under mismatch at ff_hot and at the
@@ -470,7 +471,7 @@ a1. The table gives each finding with what the design does about it now.
        1.39 at ss_cold, against 2.34 at tt).
      - rej50 at the slow corners
      - The OTAs take the larger of the core current and a VGS/R reference, which lifts ss_cold
-       1.29 times (38.92 dB there). No such reference rises at ss_hot, where the current is
+       1.29 times (39.18 dB there). No such reference rises at ss_hot, where the current is
        unchanged.
      - ``power_split`` in ``sweeps/blocks.toml`` and ``bias`` at five corners; rej50 at ss_hot
        and ss_cold.

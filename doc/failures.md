@@ -225,7 +225,7 @@ and the differential margin from the loops bench (doc/levers.md has every lever 
 |---|---|---|---|
 | 7 | 100 fF from each input to the opposite PMOS output gate, Miller capacitor 4 x 4 um (OTA schematic) | 38.94 dB | margin 34.9 degrees at ss_hot, 37.9 at ff_hot |
 | 8 | the OTA redrawn compact, 34,053 um2 with per-half tracks and metal5 spines | 36.14 dB extracted, from 35.86 | margin at ss_hot 45.20 degrees, from 45.28 |
-| 9 | the OTAs' bias taken as the larger of the constant-gm current and a VGS/R reference | 36.33 dB extracted (38.92 at ss_cold, from 36.66) | none at tt; the reference does not rise at ss_hot |
+| 9 | the OTAs' bias taken as the larger of the constant-gm current and a VGS/R reference | 36.33 dB extracted (39.18 at ss_cold, from 36.66) | none at tt; the reference does not rise at ss_hot |
 
 Attempt 7 moves rejection only by spending margin, like every lever that adds no current. The
 compact layout recovered 0.43 dB of the 1.51 dB that the first drawing lost at 50 MHz, because
@@ -234,7 +234,8 @@ same couplings hold up the margin. Its first version read 44.88 degrees at ss_ho
 ota_dm_pm row. Drain strips on li alone, with the pair's gate and tail lines moved away from the
 gain nodes, took ap to tail from 35 to 23 fF and gave 45.20 degrees. In attempt 9 the reference
 first lifted the current at ss_cold 1.62 times, and the margin there fell to 41.96 degrees
-extracted. It is now set 22% under the core at tt and lifts ss_cold 1.29 times, at 45.30 degrees.
+extracted. It is now set 22% under the core at tt and lifts ss_cold 1.29 times, at 45.30 degrees
+(loops and filter benches in the clean-clone CI run of commit 6d04b4f).
 The row stays unmet at ss_hot with 36.33 dB, and closing it needs about 30% more OTA current
 there, which no VGS/R reference on the kit's resistors gives.
 

@@ -75,17 +75,17 @@ fit the 0.2 mW that the power row leaves at tt.
 - Sizes in the OTA were left as they were, because every lever above that does not add current
   would take the margin at ss_hot below 45 degrees.
 
-The filter bench with the extracted OTA (`signoff sim signoff/potis.toml filter --corner C
---samples 0` on commit c1fe657) against the clean-clone CI run of commit 13a58af:
+The filter bench with the extracted OTA in the clean-clone CI run of commit 6d04b4f, against
+the clean-clone CI run of commit 13a58af:
 
 | corner | rej50 before (dB) | rej50 now (dB) | rej50_up now (dB) | ota_zout50_ohm | ota_dm_pm now (deg) |
 |---|---|---|---|---|---|
 | tt | 38.79 | 39.02 | 39.19 | 8.22 | 45.49 |
 | ss_hot | 36.04 | 36.33 | 36.50 | 13.03 | 45.12 |
-| ss_cold | 36.66 | 38.92 | 39.18 | 7.98 | 45.30 |
-| ff_cold | 42.19 | 42.35 | 42.58 | 4.37 | 48.03 |
+| ss_cold | 36.66 | 39.18 | 39.44 | 7.86 | 45.30 |
+| ff_cold | 42.19 | 42.10 | 42.35 | 4.41 | 48.03 |
 | ff_hot | 38.39 | 38.54 | 38.55 | 9.77 | 46.95 |
 
-The margins come from the loops bench on the same commit. Rejection at ss_hot stays 1.7 dB
-short. Closing it within the margin needs about 30% more OTA current at ss_hot, from a
-reference that rises there, or power freed elsewhere at tt.
+The margins come from the loops bench in the same run. Rejection at ss_hot stays 1.7 dB short.
+Closing it within the margin needs about 30% more OTA current at ss_hot, from a reference that
+rises there, or power freed elsewhere at tt.

@@ -55,6 +55,11 @@ Note that Magic takes a via4 area as its metal4 enclosure: a 1.2 um via4 square 
 
 ## Extracted capacitance
 
+The OTA's schematic carries no wire loads of its own, because every bench of the filter
+simulates this extraction in its place, so the table compares each node with the first drawing
+rather than with a schematic load. The wire loads of the Zx level (20 fF on each OTA input and
+40 fF on each output) stand for the wiring from the cell's pins to the banks, outside the cell.
+
 Wiring capacitance in fF from the netlist that `signoff run signoff/ota.toml` extracts (Magic,
 capacitance only), summed over every capacitor between the two nets. The old figures are the
 first drawing (commit b075454), the new ones this drawing (commit b5db5c3).
