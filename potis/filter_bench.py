@@ -9,7 +9,6 @@ CLOCK_HZ = 10e6
 VREF = 0.4
 RAMP_S = 1e-6
 RELEASE_S = 6e-6  # rst_n is held 5 us past the supply reaching 90%
-STOP_S = RELEASE_S + 46 / CLOCK_HZ
 CODE_BITS = 5
 
 
@@ -40,8 +39,23 @@ def references(vdd, span=VREF, middle=None):
     return REFERENCES.format(refp=middle + span / 2, refn=middle - span / 2)
 
 
-def calibrate(corner, span=VREF, middle=None, name="calibrate"):
-    """Power up, release rst_n, let the search run; return the code and the cycles to done."""
+def reset_source(vdd, lows):
+    """rst_n through 50 ohm with 1 ns edges, low from zero and then over each (fall, rise) of lows."""
+    points = ["0 0"]
+    for fall, rise in lows:
+        if fall > 0:
+            points += [f"{fall} {vdd}", f"{fall + 1e-9} 0"]
+        points += [f"{rise} 0", f"{rise + 1e-9} {vdd}"]
+    return f"vrst rsts 0 pwl {' '.join(points)}\nrrst rsts rst_n 50"
+
+
+def searches(corner, lows, span=VREF, middle=None, name="calibrate"):
+    """Power up and run the search once after each low of rst_n; return each search's code and cycles to done.
+
+    lows holds the (fall, rise) times of rst_n, the first falling at zero. Each code is read
+    where rst_n falls again, or at the end of the record.
+    """
+    stop = lows[-1][1] + 46 / CLOCK_HZ
     body = "\n".join([
         cosim_model(corner.folder),
         supplies(corner.vdd, RAMP_S),
@@ -49,29 +63,42 @@ def calibrate(corner, span=VREF, middle=None, name="calibrate"):
         references(corner.vdd, span, middle),
         f"vclk clks 0 pulse 0 {corner.vdd} {0.5 / CLOCK_HZ} 1n 1n {0.5 / CLOCK_HZ - 1e-9} {1 / CLOCK_HZ}",
         "rclk clks clk 50",
-        f"vrst rsts 0 pwl 0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {corner.vdd}",
-        "rrst rsts rst_n 50",
+        reset_source(corner.vdd, lows),
         "xdut vdd vddch 0 inp inn outp outn vrefp vrefn clk rst_n done code4 code3 code2 code1 code0 potis",
         ".control",
         "set num_threads=1",
         "save v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.lstrobe)",
-        f"tran 0.5n {STOP_S} 0 0.5n",
+        f"tran 0.5n {stop} 0 0.5n",
         f"wrdata {name}.txt v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.lstrobe)",
         ".endc",
     ])
     run(corner, name, body)
     time, clock, reset, done, *lines, strobe = read_columns(corner.folder / f"{name}.txt", 9)
     half = corner.vdd / 2
+    releases = measure.rising_edges(time, reset, half)
+    finishes = measure.rising_edges(time, done, half)
+    if releases.size != len(lows) or finishes.size != len(lows):
+        raise SimulationError(f"rst_n rose {releases.size} times and done {finishes.size} times, "
+                              f"for {len(lows)} searches")
+    clocks = measure.rising_edges(time, clock, half)
     strobes = measure.rising_edges(time, strobe, half)
-    if strobes.size != CODE_BITS or np.any(np.abs(np.diff(strobes) - 8 / CLOCK_HZ) > 2e-9):
-        raise SimulationError(f"the search strobed at {np.round(strobes * 1e6, 3)} us, not once every 8 clock periods")
-    release = measure.rising_edges(time, reset, half)
-    finish = measure.rising_edges(time, done, half)
-    if release.size != 1 or finish.size != 1:
-        raise SimulationError(f"rst_n rose {release.size} times and done {finish.size} times")
-    cycles = measure.cycles_between(measure.rising_edges(time, clock, half), release[0], finish[0])
-    code = sum(int(line[-1] > half) << (CODE_BITS - 1 - n) for n, line in enumerate(lines))
-    return code, cycles
+    ends = [fall for fall, _ in lows[1:]] + [time[-1]]
+    found = []
+    for release, finish, end in zip(releases, finishes, ends):
+        mine = strobes[(strobes > release) & (strobes < end)]
+        if mine.size != CODE_BITS or np.any(np.abs(np.diff(mine) - 8 / CLOCK_HZ) > 2e-9):
+            raise SimulationError(f"the search strobed at {np.round(mine * 1e6, 3)} us, "
+                                  "not once every 8 clock periods")
+        if not release < finish < end:
+            raise SimulationError(f"done rose at {finish * 1e6:.3f} us, outside its search")
+        code = measure.code_at(time, lines, end - 1e-9, corner.vdd)
+        found.append((code, measure.cycles_between(clocks, release, finish)))
+    return found
+
+
+def calibrate(corner, span=VREF, middle=None, name="calibrate"):
+    """Power up, release rst_n, let the search run; return the code and the cycles to done."""
+    return searches(corner, [(0, RELEASE_S)], span, middle, name)[0]
 
 
 def held_logic(code, vdd):

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from potis import loops_bench, power_bench
+from potis import filter_bench, loops_bench, power_bench, recal_bench
 from potis.spice import SimulationError
 
 
@@ -49,3 +49,21 @@ XR1 out d vss sky130_fd_pr__res_high_po W=1.41 L=0.5
     assert "XR1 out d vss" in body
     with pytest.raises(SimulationError):
         loops_bench.rewire_drivers(text, "amp", "nowhere", "moved")
+
+
+def test_reset_source_holds_rst_n_low_from_zero_and_over_each_later_low():
+    text = filter_bench.reset_source(1.8, [(0, 6e-6), (15e-6, 15.1e-6)])
+    points = [float(value) for value in text.split("\n")[0].split("pwl ")[1].split()]
+    times, levels = points[0::2], points[1::2]
+    assert times == sorted(times)
+    assert levels == [0, 0, 1.8, 1.8, 0, 0, 1.8]
+    assert times[2] == 6e-6 + 1e-9 and times[4] == 15e-6 + 1e-9 and times[5] == 15.1e-6
+    assert text.split("\n")[1] == "rrst rsts rst_n 50"
+
+
+def test_low_time_is_one_clock_period_unless_set_and_fails_on_a_garbled_value():
+    assert recal_bench.low_time({}) == pytest.approx(100e-9)
+    assert recal_bench.low_time({"SIGNOFF_RST_LOW_US": "2"}) == pytest.approx(2e-6)
+    for garbled in ("two", "0", "-1", "500"):
+        with pytest.raises(SimulationError):
+            recal_bench.low_time({"SIGNOFF_RST_LOW_US": garbled})
