@@ -34,7 +34,7 @@ xdut vdd vddch 0 inp inn outp outn vrefp vrefn clk rst_n done code4 code3 code2 
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vddch)
-tran 0.5n 13u 0 0.5n
+tran 0.5n 15u 0 0.5n
 meas tran t_done when v(done)=0.9 rise=1
 let vd = v(outp) - v(outn)
 let ich = -i(vddch)

@@ -30,8 +30,9 @@ vlc0 lc0 0 0
 vlrst lrst 0 pwl 0 {vdd} 8u {vdd} 8.001u 0
 vlpd lpd 0 0
 vlstrobe lstrobe 0 0
+vlwake lwake 0 0
 
-xcore vdd vddch 0 inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe d4 d3 d2 d1 d0 cmp potis_core
+xcore vdd vddch 0 inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe lwake d4 d3 d2 d1 d0 cmp potis_core
 
 * OUTPUTS HELD AT THE START
 * Without uic the operating point holds these nodes, and the transient lets them go.

@@ -17,13 +17,14 @@ vlc0 lc0 0 0
 vlrst lrst 0 {vdd}
 vlpd lpd 0 {vdd}
 vlstrobe lstrobe 0 0
+vlwake lwake 0 0
 
 * DRIVE
 * A differential test current with 1 Mohm across it, so the drive does not load the input.
 iin inn inp dc 0 ac 1
 rdrive inp inn 1meg
 
-xcore vdd vddch 0 inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe d4 d3 d2 d1 d0 cmp potis_core
+xcore vdd vddch 0 inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe lwake d4 d3 d2 d1 d0 cmp potis_core
 
 .control
 set num_threads=1

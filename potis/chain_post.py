@@ -11,7 +11,7 @@ from potis.spice import SimulationError, read_columns
 
 TONE_HZ = 1e6
 TONE_AMPS = 10e-6
-WINDOW_START = 10.8e-6
+WINDOW_START = 12.8e-6
 PERIODS = 2
 
 

@@ -9,6 +9,7 @@ CLOCK_HZ = 10e6
 VREF = 0.4
 RAMP_S = 1e-6
 RELEASE_S = 6e-6  # rst_n is held 5 us past the supply reaching 90%
+SEARCH_S = 63 / CLOCK_HZ  # done rises 59 cycles after rst_n
 CODE_BITS = 5
 
 
@@ -55,7 +56,7 @@ def searches(corner, lows, span=VREF, middle=None, name="calibrate"):
     lows holds the (fall, rise) times of rst_n, the first falling at zero. Each code is read
     where rst_n falls again, or at the end of the record.
     """
-    stop = lows[-1][1] + 46 / CLOCK_HZ
+    stop = lows[-1][1] + SEARCH_S
     body = "\n".join([
         cosim_model(corner.folder),
         supplies(corner.vdd, RAMP_S),
@@ -104,11 +105,11 @@ def calibrate(corner, span=VREF, middle=None, name="calibrate"):
 def held_logic(code, vdd):
     """Logic lines as the search leaves them after done, from the bench."""
     lines = [f"vlc{bit} lc{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(CODE_BITS)]
-    lines += [f"vlrst lrst 0 {vdd}", f"vlpd lpd 0 {vdd}", "vlstrobe lstrobe 0 0"]
+    lines += [f"vlrst lrst 0 {vdd}", f"vlpd lpd 0 {vdd}", "vlstrobe lstrobe 0 0", "vlwake lwake 0 0"]
     return lines
 
 
-CORE = ("xcore vdd vddch 0 inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe "
+CORE = ("xcore vdd vddch 0 inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe lwake "
         "d4 d3 d2 d1 d0 cmp potis_core")
 
 

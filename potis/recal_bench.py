@@ -5,7 +5,8 @@ import os
 from potis.filter_bench import CLOCK_HZ, RELEASE_S, searches
 from potis.spice import Corner, SimulationError, print_figures, run_bench
 
-# rst_n falls again long after done, when the replica has sat powered down for about 5 us.
+# rst_n falls again about 3 us after done, when the powered-down replica's slow nodes have
+# discharged.
 AGAIN_S = 15e-6
 
 

@@ -22,12 +22,12 @@ xi2 an vss vss vdd vdd y sky130_fd_sc_hd__inv_4
 
 * ANALOG CORE
 * Everything but the search logic. Lines named l* come from the logic.
-.subckt potis_core vdd vddch vss inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe
+.subckt potis_core vdd vddch vss inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe lwake
 + d4 d3 d2 d1 d0 cmp
 xbias vdd vss ibb ibo ibb_q ibo_q ibr vcmo vcmb potis_bias
 xq vdd vss ibb_q ibo_q potis_q_loads
 xch vddch vss inp inn outp outn vcmo vcmb ibb ibo d0 d1 d2 d3 d4 potis_channel
-xrep vdd vss vrefp vrefn rp rn rst pd vcmo ibr d0 d1 d2 d3 d4 potis_replica
+xrep vdd vss vrefp vrefn rp rn rst pd wake vcmo ibr d0 d1 d2 d3 d4 potis_replica
 xcomp vdd vss strobe rp rn cmp cmpb potis_comp
 
 * CODE AND CONTROL LINES
@@ -39,6 +39,7 @@ xd0 lc0 d0 vdd vss potis_line_drv
 xdr lrst rst vdd vss potis_line_drv
 xdp lpd pd vdd vss potis_line_drv
 xds lstrobe strobe vdd vss potis_line_drv
+xdw lwake wake vdd vss potis_line_drv
 
 * WIRE LOADS
 * Code lines run to six filter banks and two replica banks.
@@ -55,7 +56,7 @@ cwcmp cmp vss 5f
 * because the compiled search's path is known only there. Clock and reset enter
 * through kit inverters, so the pins see a real load.
 .subckt potis vdd vddch vss inp inn outp outn vrefp vrefn clk rst_n done code4 code3 code2 code1 code0
-xcore vdd vddch vss inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe
+xcore vdd vddch vss inp inn outp outn vrefp vrefn lc4 lc3 lc2 lc1 lc0 lrst lpd lstrobe lwake
 + code4 code3 code2 code1 code0 cmp potis_core
 xck1 clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 xck2 clkb vss vss vdd vdd clki sky130_fd_sc_hd__inv_2
@@ -63,8 +64,8 @@ xrs1 rst_n vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 xrs2 rstb vss vss vdd vdd rsti sky130_fd_sc_hd__inv_2
 xdone ldone done vdd vss potis_line_drv
 aein [clki rsti cmp] [dclk drst dcmp] potis_to_logic
-asar [dclk drst dcmp] [dc4 dc3 dc2 dc1 dc0 ddone drst_rep dpd dstrobe] potis_sar
-aeout [dc4 dc3 dc2 dc1 dc0 ddone drst_rep dpd dstrobe] [lc4 lc3 lc2 lc1 lc0 ldone lrst lpd lstrobe] potis_from_logic
+asar [dclk drst dcmp] [dc4 dc3 dc2 dc1 dc0 ddone drst_rep dpd dwake dstrobe] potis_sar
+aeout [dc4 dc3 dc2 dc1 dc0 ddone drst_rep dpd dwake dstrobe] [lc4 lc3 lc2 lc1 lc0 ldone lrst lpd lwake lstrobe] potis_from_logic
 .model potis_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model potis_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
 .ends

@@ -41,8 +41,8 @@ xn a on b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp a onb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
-.subckt potis_replica vdd vss vrefp vrefn outp outn rst pd vcm ib d0 d1 d2 d3 d4
-xamp vdd vss aip ain outp outn vcm ib pd potis_ota_rep
+.subckt potis_replica vdd vss vrefp vrefn outp outn rst pd wake vcm ib d0 d1 d2 d3 d4
+xamp vdd vss aip ain outp outn vcm ib pd wake potis_ota_rep
 
 * INTEGRATOR
 * Bank A runs from the inverting input to outp, bank B from the other input to outn.

@@ -35,11 +35,11 @@ def test_corner_needs_signoff_environment():
 
 
 def test_chain_figures_from_a_known_record(tmp_path):
-    time = np.linspace(0, 13e-6, 130001)
+    time = np.linspace(0, 15e-6, 150001)
     differential = 0.02 * np.sin(2 * np.pi * 1e6 * time) + 0.002 * np.sin(2 * np.pi * 50e6 * time)
     channel = np.full(time.size, 3e-3)
     shared = np.full(time.size, 0.4e-3)
-    done = np.where(time > 10e-6, 1.8, 0.0)
+    done = np.where(time > 11.8e-6, 1.8, 0.0)
     high, low = np.full(time.size, 1.8), np.zeros(time.size)
     lines = [low, high, high, low, high]
     columns = [time, differential, time, channel, time, shared, time, done]

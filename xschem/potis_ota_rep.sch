@@ -507,3 +507,49 @@ C {devices/capa.sym} 1250 260 0 0 {name=Cw25 m=1 value=3f}
 N 1250 200 1250 230 {lab=ct}
 N 1250 290 1250 320 {lab=vss}
 C {devices/lab_pin.sym} 1250 200 0 0 {name=l91 sig_type=std_logic lab=ct}
+C {devices/ipin.sym} -3450 -400 0 0 {name=p10 lab=wake}
+C {sky130_fd_pr/pfet3_01v8.sym} -3320 -460 0 0 {name=MW1 L=0.15 W=1 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} -3320 -340 0 0 {name=MW2 L=0.15 W=0.42 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -3300 -490 -3300 -520 {lab=vdd}
+N -3300 -520 -3700 -520 {lab=vdd}
+N -3300 -310 -3300 -280 {lab=vss}
+N -3300 -280 -3700 -280 {lab=vss}
+N -3300 -430 -3300 -370 {lab=wakeb}
+N -3340 -460 -3340 -340 {lab=wake}
+N -3450 -400 -3340 -400 {lab=wake}
+N -3300 -400 -3220 -400 {lab=wakeb}
+C {devices/lab_pin.sym} -3220 -400 0 1 {name=l100 sig_type=std_logic lab=wakeb}
+T {MW1, MW2: wake inverter} -3460 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3700 -380 0 0 {name=MW3 L=0.15 W=1 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3720 -410 3720 -440 {lab=ncm}
+N 3720 -350 3720 -220 {lab=ncs}
+N 3720 -220 3800 -220 {lab=ncs}
+N 3660 -380 3680 -380 {lab=wake}
+C {devices/lab_pin.sym} 3660 -380 0 0 {name=l107 sig_type=std_logic lab=wake}
+T {MW3: shorts R11 while the replica
+wakes, so C8 settles in tens of ns
+rather than several 0.8 us time constants} 3560 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} -640 -830 0 0 {name=MW4 L=0.15 W=1 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} -300 -830 0 0 {name=MW5 L=0.15 W=2 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -620 -860 -280 -860 {lab=vbo}
+N -620 -860 -620 -900 {lab=vbo}
+C {devices/lab_pin.sym} -620 -900 0 1 {name=l101 sig_type=std_logic lab=vbo}
+N -850 -800 -620 -800 {lab=hp}
+N -620 -800 -280 -800 {lab=hp}
+N -680 -830 -660 -830 {lab=wake}
+C {devices/lab_pin.sym} -680 -830 0 0 {name=l102 sig_type=std_logic lab=wake}
+N -340 -830 -320 -830 {lab=wakeb}
+C {devices/lab_pin.sym} -340 -830 0 0 {name=l103 sig_type=std_logic lab=wakeb}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 -830 0 1 {name=MW6 L=0.15 W=1 nf=1 mult=1 body=vss ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -830 0 1 {name=MW7 L=0.15 W=2 nf=1 mult=1 body=vdd ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 620 -860 280 -860 {lab=vbo}
+N 620 -860 620 -900 {lab=vbo}
+C {devices/lab_pin.sym} 620 -900 0 0 {name=l104 sig_type=std_logic lab=vbo}
+N 850 -800 620 -800 {lab=hn}
+N 620 -800 280 -800 {lab=hn}
+N 680 -830 660 -830 {lab=wake}
+C {devices/lab_pin.sym} 680 -830 0 1 {name=l105 sig_type=std_logic lab=wake}
+N 340 -830 320 -830 {lab=wakeb}
+C {devices/lab_pin.sym} 340 -830 0 1 {name=l106 sig_type=std_logic lab=wakeb}
+T {MW4 to MW7: short R1 and R2 while the replica wakes. hp and hn are
+kicked over vdd at power-up, so each switch is a transmission gate.} -640 -965 0 0 0.2 0.2 {}
