@@ -475,3 +475,22 @@ a1. The table gives each finding with what the design does about it now.
        unchanged.
      - ``power_split`` in ``sweeps/blocks.toml`` and ``bias`` at five corners; rej50 at ss_hot
        and ss_cold.
+
+Findings between reviews
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - test or run
+   * - J1
+     - Re-calibrating with rst_n low one clock period found code 3 for 7 (ss_cold), 8 for 5
+       (ss_hot).
+     - Blocks f3db
+     - The replica waits 17 reset cycles, its slow RC nodes shorted for the first 8.
+     - ``recal`` bench at five corners.

@@ -104,7 +104,7 @@ specification's ranges, and doc/noise.md the noise by block.
 |---|---|---|
 | potis_cgbuf | xschem/potis_cgbuf.sch | gm-boosted common-gate buffer, 5 pF Cin with a damping resistor, output CMFB |
 | potis_ota | xschem/potis_ota.sch, layout/potis_ota.tcl | fully differential two-stage Miller OTA with class-AB output, degenerated first-stage loads and a CMFB with a slow path that holds the whole load current |
-| potis_ota_rep | xschem/potis_ota_rep.sch | the replica's copy of the OTA, with a 5 pF Miller capacitor for near unity feedback |
+| potis_ota_rep | xschem/potis_ota_rep.sch | the replica's copy of the OTA, with a 5 pF Miller capacitor for near unity feedback and switches that short its slow RC nodes while it wakes from power-down |
 | potis_bias | xschem/potis_bias.sch | constant-gm core of pfet_01v8_lvt, ratio 4, Rs of 34 filter resistor units, start-up leg, mirrors and CM reference dividers. The OTAs take twice the larger of the core current and a threshold-referenced VGS/R current with its own start-up |
 | potis_comp | xschem/potis_comp.sch | StrongARM comparator with PMOS input pair and NAND SR latch |
 | potis_capbank_c1, _c2, _cf, _rep | xschem/potis_capbank_*.sch | fixed MIM part plus five binary MIM units, each with an nfet_01v8_lvt switch on the low-swing side, gate fed through 50 kohm |
@@ -145,7 +145,9 @@ The configuration signoff/potis.toml includes the locked limits unchanged and ad
 benches, the cells, the drawn OTA's layout with parasitics, the planted faults and rows of
 the project's own: rejection in every mismatch sample and with the bank one code high,
 gm Rs of the bias (1.06 to 1.29), Ron C of the bank switches (at most 0.2 ns), and the
-common mode of the filter and replica OTAs (within 20 mV of vcmo from any start).
+common mode of the filter and replica OTAs (within 20 mV of vcmo from any start), and a second
+calibration after done with rst_n low for one clock period (the same code as the first, at
+ss_cold).
 signoff/ota.toml judges the drawn OTA alone: DRC, LVS, extraction and its differential loop
 in the filter's Zx network. The benches are:
 
@@ -159,6 +161,7 @@ in the filter's Zx network. The benches are:
 | bias | deck | gm Rs of the constant-gm core and every output current |
 | bank | deck | Ron C of every switch of every bank at its DC level, Cf also 0.2 V above |
 | ota_cm | deck | output common mode of the filter and replica OTAs after a supply ramp and from both rails |
+| recal | command, potis.recal_bench | calibrates from power-up, pulls rst_n low for one clock period after done, and calibrates again |
 | model | command, potis.model_bench | block runs for the model, the model itself, and the transistor filter swept beside it at the model's own code and the codes beside it |
 | ota_loops | deck, in signoff/ota.toml | the extracted OTA's differential loop in the Zx network at code 16 |
 | logic | command, potis.logic_bench | the Icarus bench of the search, which also fails on any unknown output after reset |

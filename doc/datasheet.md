@@ -63,10 +63,13 @@ from operating points at ss_cold, tt and ff_cold on commit 07248b6.
    (startup row, counted from the supply reaching 90%).
 2. Hold rst_n low for at least 5 us after the supply reaches 90%, so that the bias has settled
    before the search begins. Every bench releases rst_n at that minimum.
-3. Run clk at 10 MHz. The search spends eight cycles a bit and raises done 41 to 42 cycles
-   after rst_n rises, against the specification's 64.
+3. Run clk at 10 MHz. The search wakes the replica, spends eight cycles a bit and raises done
+   59 cycles after rst_n rises, against the specification's 64.
 4. After done the replica is powered down and the comparator's clock is stopped inside the
    macro. The code holds until rst_n falls again. The bench clock may keep running.
+5. To calibrate again, pull rst_n low for at least one clock period with the supply up and
+   clk running. No longer low time is needed, because the search wakes the replica from
+   power-down after rst_n rises.
 
 As the replica powers down at done its outputs rise to vdd for about 0.3 us, vcmo dips by 8 to
 12 mV and the filter's output common mode rises by 50 to 80 mV, recovering within about
@@ -75,14 +78,22 @@ should be used from 1 us after done.
 
 The corner follows the resistors' temperature coefficient after calibration, which the design
 review estimated at about 6% from -40 C to 85 C (not simulated here), so a chip should
-calibrate again after a large temperature change.
+calibrate again after a large temperature change. The recal bench pulls rst_n low for one
+clock period 3 us after done and calibrates again. The second search found the same code as
+the first at all five corners, and so did lows of 0.5 and 1.2 us at ss_cold and 0.7 us at
+ss_hot (`signoff sim signoff/potis.toml recal` on commit 48df49d).
 
 ## Calibration
 
 The filter banks are C(code) = 0.62 Cnom + code x 0.025 Cnom, so the code spans 0.62 to
 1.395 of the nominal value. The replica integrates vrefp - vrefn through Rrep into a copy of
 the C2 bank for four clock periods (400 ns), and the comparator decides whether its ramp has
-crossed zero by then. Each bit takes eight cycles:
+crossed zero by then. Power-down leaves the replica OTA's CMFB slow path (R11 with C8) and
+its output-stage gate bias (R1 and R2 with C1 and C2) far from their levels, and through
+400 kohm and 200 kohm they would take about 2 us to return. After rst_n rises, two cycles
+synchronize the release and 17 more hold the replica in reset. A wake line from the search
+shorts those resistors from the fall of rst_n until 10 cycles before the first integration,
+so the common mode settles with them open. Each bit then takes eight cycles:
 
 | cycles | replica | purpose |
 |---|---|---|

@@ -325,3 +325,39 @@ gain into X, which peaks at 1.64 near 516 MHz at tt (buffer_gain_peak, same run)
 meets the buffer's inductive input. A shunt capacitor at X only tunes the buffer's peak lower.
 Not fixed: the cure is a lower OTA output impedance above 100 MHz and a buffer whose current gain
 stays near 1 above 300 MHz, and the rej_stop row stands unmet.
+
+## Re-calibration after a short reset found a wrong code
+
+A second calibration after done, with rst_n low for one clock period, found code 3 where the
+first had found 7 at ss_cold, and 8 where it had found 5 at ss_hot (the recal bench on the
+circuits of commit 15d5ead). With rst_n low for 0.7, 1.2 and 2.0 us ss_cold found 8, 16 and
+7, and with 0.7 and 1.2 us ss_hot found 16 and 5. Done still came after 42 cycles, so nothing
+flagged the error.
+
+The cause is the replica's wake from power-down. In power-down M21 pulls ncm to ground and C8
+discharges through R11, so at power-up M6 has no gate drive and the first-stage loads carry
+no current. The first stage sat at its upper rail and the outputs at ground until C8 had
+recharged through 400 kohm, about 1.8 us at ss_cold. The rise of ap also kicks hp and hn to
+2.2 V through C1 and C2, and they return through 200 kohm. The search began to integrate
+0.5 us after rst_n fell.
+
+Four attempts, each a whole-macro transient of a scratch copy of the cells at ss_cold and
+ss_hot:
+
+- Transmission gates across R1 and R2 while the replica is in reset. ss_cold still found 3
+  and ss_hot 8, because the outputs stayed at ground until C8 had charged.
+- R11 shorted as well, in every reset phase. ss_hot found its code, but ss_cold decided its
+  first bit wrong, and with the slow path shorted the common-mode loop rang for 1.5 us.
+- C8 precharged from a diode copy of M6 while the replica wakes. The fixed level held the
+  loop open, the outputs sat at a rail until the precharge was released, and they then
+  needed about 1 us.
+- Both shorts held by a wake line for 0.7 us from the fall of rst_n, then 1.0 us of reset.
+  The loop was still ringing when the shorts opened, and the first ramp came out 280 mV off.
+
+The fix is a wake line from the search (rep_wake) that closes MW3 across R11 and MW4 to MW7
+across R1 and R2 from the fall of rst_n until 10 cycles before the first integration. After
+rst_n rises the search holds the replica in reset for 17 cycles, so done comes after 59
+cycles. The recal bench on commit 48df49d then finds the first code again at all five
+corners. In its decks rerun with the replica's outputs saved, each bit's ramp at the strobe lands within 1.4 mV of
+the first search's (0.1 mV from the third bit on), except the first bit at ff_hot, which is
+5 mV (half a code) off where that bit has 9 codes of margin.
