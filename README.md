@@ -76,6 +76,8 @@ wire loads. The rows that still miss stand in signoff/pending, each with its rea
   inductive output impedance through Cf, and the buffer's current gain into X peaks at 1.48
   to 1.71 between 0.3 and 0.7 GHz against the mixer's capacitance (doc/failures.md).
 - Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
+  It also misses 30 nA hot with fast transistors at 1.98 V, and hot with slow transistors and
+  low passives.
 - IM3 on the model, a stretch row, misses -60 dBc at ss_cold, where the buffer's main branch
   carries 182 uA and two 100 uA-peak tones clip it (doc/model.md).
 

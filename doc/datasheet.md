@@ -33,7 +33,7 @@ lines taken from this macro's Q outputs, and the code lines drive both channels'
 | vdd | supply | 1.62 to 1.98 V | bias, calibration and logic |
 | vddch | supply | same as vdd | the channel (buffer and filter OTA); the Q channel has its own |
 | vss | ground | 0 V | |
-| inp, inn | input | 0.53 to 0.58 V, set by the buffer | mixer current, flowing into inp and out of inn |
+| inp, inn | input | 0.48 to 0.58 V over the five corners (0.53 V at tt), set by the buffer | mixer current, flowing into inp and out of inn |
 | outp, outn | output | common mode 0.6 vdd (0.95 to 1.20 V) | the filter nodes X, differential output |
 | vrefp, vrefn | input | 0.4 V apart around 0.306 vdd, through at most 50 ohm | calibration reference |
 | clk | input | 0 to vdd, 10 MHz | calibration clock |
@@ -44,7 +44,10 @@ lines taken from this macro's Q outputs, and the code lines drive both channels'
 The outputs are the filter nodes themselves. Every capacitor that the next stage puts on
 outp or outn adds to the X node's own capacitance and pulls the corner down, which the
 calibration does not see (see Load on the outputs below). The input and output levels are
-from operating points at ss_cold, tt and ff_cold on commit 07248b6.
+operating points at the code found at each of the five corners, with the logic as after done
+and 2 kohm and 2 pF across the inputs, on commit e20ab8f (the filter bench's AC deck with an
+operating point added, run outside the benches). The inputs sit lowest at ff_hot (0.48 V) and
+highest at ss_cold (0.58 V).
 
 ## Operating conditions
 
@@ -253,6 +256,8 @@ These stand in the project's list of open items, each with its reason:
   differential margin leaves nothing to trade for it (doc/levers.md). At the other four
   corners it holds 38.5 dB or more.
 - Noise misses 30 nA at ff_hot, where the T-network resistors carry 40% of the noise power.
+  It also misses 30 nA hot with fast transistors at 1.98 V, and hot with slow transistors and
+  low passives.
 - Above about 100 MHz the transimpedance rises again, to 20.0 to 27.1 dB below in band over
   the five corners (same run), because X sees the OTA's inductive output impedance through Cf and the
   buffer's current gain peaks near 0.3 to 0.7 GHz against the mixer's capacitance. Blockers
