@@ -494,3 +494,9 @@ Findings between reviews
      - Blocks f3db
      - The replica waits 17 reset cycles, its slow RC nodes shorted for the first 8.
      - ``recal`` bench at five corners.
+   * - J2
+     - The pin table put inp at 0.53 V or more (0.48 V at ff_hot), and noise was said to miss
+       only at ff_hot.
+     - Honesty of the datasheet
+     - Both restated.
+     - Operating points and ``filter`` runs at two hot crossings.
