@@ -83,9 +83,9 @@ module cal_sar (
       kept <= kept_next;
       done <= done_next;
       code <= done_next ? kept_next : kept_next | (5'd1 << bit_next);
-      rep_rst <= !run || warm_next != WARM_END || done_next || phase_next <= RESET_END || phase_next == DECIDE;
+      rep_rst <= warm_next != WARM_END || done_next || phase_next <= RESET_END || phase_next == DECIDE;
       rep_pd <= done_next;
-      rep_wake <= !run || warm_next < WAKE_END;
+      rep_wake <= warm_next < WAKE_END;
       strobe <= run && !done_next && phase_next == COMPARE;
     end
   end
