@@ -358,6 +358,6 @@ The fix is a wake line from the search (rep_wake) that closes MW3 across R11 and
 across R1 and R2 from the fall of rst_n until 10 cycles before the first integration. After
 rst_n rises the search holds the replica in reset for 17 cycles, so done comes after 59
 cycles. The recal bench on commit 48df49d then finds the first code again at all five
-corners. In its decks rerun with the replica's outputs saved, each bit's ramp at the strobe lands within 1.4 mV of
-the first search's (0.1 mV from the third bit on), except the first bit at ff_hot, which is
-5 mV (half a code) off where that bit has 9 codes of margin.
+corners. In its decks rerun with the replica's outputs saved, each bit's ramp at the strobe
+lands within 1.4 mV of the first search's (0.1 mV from the third bit on), except the first
+bit at ff_hot, which is 5 mV (half a code) off where that bit has 9 codes of margin.
